@@ -15,7 +15,7 @@ cload out 0 10f
 
 .control
 ac dec 40 1k 100meg
-let zdiff = v(xdut.cmp_p) - v(xdut.cmp_n)
+let zdiff = v(xdut.xchain.cmp_p) - v(xdut.xchain.cmp_n)
 let zdb = db(zdiff)
 meas ac z_10k find zdb at=10k
 let z_dbohm = z_10k

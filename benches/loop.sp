@@ -6,16 +6,9 @@ rsupply supply vdd 5
 iref vdd iref_source 1u
 rref iref_source iref 5
 
-* the top level of wakerx with the loop opened between tia_out (x) and fb (y)
-xbias vdd 0 iref vref_tia vref_pa nb_tia pb_tia pc_tia nb_pa pb_pa nb_sf pb_cmp bias
-xcore vdd 0 in vref_tia vref_pa x y pa_p pa_n nb_tia pb_tia pc_tia nb_pa pb_pa core
-xfollow_p vdd 0 pa_p cmp_p nb_sf follower
-xfollow_n vdd 0 pa_n cmp_n nb_sf follower
-xcmp vdd 0 cmp_p cmp_n out pb_cmp comparator
-cw_pa_p pa_p 0 5f
-cw_pa_n pa_n 0 5f
-cw_cmp_p cmp_p 0 5f
-cw_cmp_n cmp_n 0 5f
+* the chain of wakerx with the loop opened between tia_out (x) and fb (y)
+.include circuits/wakerx.sp
+xdut vdd vdd vdd vdd 0 iref in out x y chain
 cload out 0 10f
 xpd in 0 photodiode
 

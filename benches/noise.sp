@@ -13,7 +13,7 @@ xdut vdd 0 iref in out wakerx
 cload out 0 10f
 
 .control
-noise v(xdut.cmp_p, xdut.cmp_n) isignal dec 40 1k 2meg 1
+noise v(xdut.xchain.cmp_p, xdut.xchain.cmp_n) isignal dec 40 1k 2meg 1
 setplot noise2
 let inoise_na = inoise_total * 1e9
 let onoise_uv = onoise_total * 1e6

@@ -15,6 +15,6 @@ bhalf half 0 v={vdd/2}
 
 .control
 tran 20n 100u 0 50n uic
-wrdata powerup.dat v(out) v(xdut.cmp_p) v(xdut.cmp_n) v(half)
+wrdata powerup.dat v(out) v(xdut.xchain.cmp_p) v(xdut.xchain.cmp_n) v(half)
 .endc
 .end

@@ -1,29 +1,71 @@
-* psr: supply to the differential follower outputs
+* psr: supply to the differential follower outputs, whole and block by block
 .include benches/photodiode.sp
 .include circuits/wakerx.sp
 
+* Every block's rail hangs off vdd through its own 0 V source, so one block's
+* path can be driven alone. The sources sum to the whole rail by superposition.
 vsupply supply 0 dc {vdd} ac 1
 rsupply supply vdd 5
-iref vdd iref_source 1u
+vrail_tia vdd rail_tia dc 0 ac 0
+vrail_pa vdd rail_pa dc 0 ac 0
+vrail_sf vdd rail_sf dc 0 ac 0
+vrail_cmp vdd rail_cmp dc 0 ac 0
+iref rail_tia iref_source 1u
 rref iref_source iref 5
 
 xpd in 0 photodiode
-xdut vdd 0 iref in out wakerx
+xdut rail_tia rail_pa rail_sf rail_cmp 0 iref in out tia_out tia_out chain
 cload out 0 10f
 
 .control
+* whole rail
 ac dec 40 100k 100meg
 let gdb = db(v(xdut.cmp_p) - v(xdut.cmp_n))
-meas ac gain1m find gdb at=1meg
-meas ac gain10m find gdb at=10meg
-let tia = db(v(xdut.tia_out))
-meas ac tia1m_db find tia at=1meg
-meas ac tia10m_db find tia at=10meg
-let psr1m_db = gain1m
-let psr10m_db = gain10m
+meas ac psr1m_db find gdb at=1meg
+meas ac psr10m_db find gdb at=10meg
+let tia = db(v(tia_out))
+meas ac tia_psr10m_db find tia at=10meg
 echo "psr1m_db = $&psr1m_db"
 echo "psr10m_db = $&psr10m_db"
-echo "tia_psr1m_db = $&tia1m_db"
-echo "tia_psr10m_db = $&tia10m_db"
+echo "tia_psr10m_db = $&tia_psr10m_db"
+alter vsupply acmag=0
+
+* one block's rail at a time
+alter vrail_tia acmag=1
+ac dec 40 100k 100meg
+let gdb = db(v(xdut.cmp_p) - v(xdut.cmp_n))
+meas ac psr1m_tia_db find gdb at=1meg
+meas ac psr10m_tia_db find gdb at=10meg
+echo "psr1m_tia_db = $&psr1m_tia_db"
+echo "psr10m_tia_db = $&psr10m_tia_db"
+alter vrail_tia acmag=0
+
+alter vrail_pa acmag=1
+ac dec 40 100k 100meg
+let gdb = db(v(xdut.cmp_p) - v(xdut.cmp_n))
+meas ac psr1m_pa_db find gdb at=1meg
+meas ac psr10m_pa_db find gdb at=10meg
+echo "psr1m_pa_db = $&psr1m_pa_db"
+echo "psr10m_pa_db = $&psr10m_pa_db"
+alter vrail_pa acmag=0
+
+alter vrail_sf acmag=1
+ac dec 40 100k 100meg
+let gdb = db(v(xdut.cmp_p) - v(xdut.cmp_n))
+meas ac psr1m_sf_db find gdb at=1meg
+meas ac psr10m_sf_db find gdb at=10meg
+echo "psr1m_sf_db = $&psr1m_sf_db"
+echo "psr10m_sf_db = $&psr10m_sf_db"
+alter vrail_sf acmag=0
+
+alter vrail_cmp acmag=1
+ac dec 40 100k 100meg
+let gdb = db(v(xdut.cmp_p) - v(xdut.cmp_n))
+meas ac psr1m_cmp_db find gdb at=1meg
+meas ac psr10m_cmp_db find gdb at=10meg
+echo "psr1m_cmp_db = $&psr1m_cmp_db"
+echo "psr10m_cmp_db = $&psr10m_cmp_db"
+alter vrail_cmp acmag=0
+
 .endc
 .end

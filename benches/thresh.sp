@@ -19,7 +19,7 @@ bhalf half 0 v={vdd/2}
 tran 20n 125u
 meas tran rise_at find v(ramp) when v(out)=v(half) rise=1
 meas tran fall_at find v(ramp) when v(out)=v(half) fall=1 td=65u
-let offset = v(in) - v(xdut.vref_tia)
+let offset = v(in) - v(xdut.xchain.vref_tia)
 meas tran offset_v find offset at=4u
 let dark_offset_mv = offset_v * 1e3
 let rise_na = rise_at

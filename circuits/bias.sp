@@ -1,5 +1,5 @@
 * bias: reference mirror, bias lines, cascode line and the filtered Vref
-.subckt bias vdd vss iref vref_tia vref_pa nb_tia pb_tia pc_tia nb_pa pb_pa nb_sf pb_cmp
+.subckt bias vdd vss iref vref_tia vref_pa nb_tia pb_tia pc_tia nb_pa pb_pa nc_pa nb_sf pb_cmp
 
 * reference diode
 * The reference is cascoded, so the sink under the PMOS diode copies its Vds
@@ -25,10 +25,15 @@ cw_pdiode pdiode vss 5f
 * PMOS lines
 xrpb_tia pdiode pb_tia vss rhigh w=0.5u l=68u b=0 m=1 ; 200 kOhm
 xcpb_tia pb_tia vdd cap_cmim w=10u l=10u ; holds Vsg against ripple
-xrpb_pa pdiode pb_pa vss rhigh w=0.5u l=68u b=0 m=1 ; 200 kOhm
-xcpb_pa pb_pa vdd cap_cmim w=10u l=10u ; holds Vsg against ripple
-xrpb_cmp pdiode pb_cmp vss rhigh w=0.5u l=68u b=0 m=1 ; 200 kOhm, keeps comparator kicks off the TIA line
-xcpb_cmp pb_cmp vdd cap_cmim w=10u l=10u ; holds Vsg against ripple
+
+* post-amplifier and comparator currents
+* These two blocks have their own supply pins and make their PMOS gate lines
+* in a local diode, so the bias sends them a current, not a voltage, and each
+* line follows the rail of the block that uses it.
+xmsinkpa sinkpa nref vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; unit copy, 1 uA
+xmsinkpac pb_pa iref sinkpa vss sg13_lv_nmos w=8u l=2u ng=4 as=2.32p ad=2.32p ps=18.32u pd=18.32u ; cascode, high output resistance
+xmsinkcmp sinkcmp nref vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; unit copy, 1 uA
+xmsinkcmpc pb_cmp iref sinkcmp vss sg13_lv_nmos w=8u l=2u ng=4 as=2.32p ad=2.32p ps=18.32u pd=18.32u ; cascode, high output resistance
 
 * cascode line
 * A long, strongly inverted diode gives pc a Vsg about 0.3 V above the
@@ -41,6 +46,13 @@ xmpc pc_tia pc_tia vdd vdd sg13_lv_pmos w=1.5u l=10u ng=1 as=0.435p ad=0.435p ps
 * sets the TIA's 10 MHz supply gain. The split was tuned in simulation.
 xcpc_vdd pc_tia vdd cap_cmim w=5u l=5u ; 40 fF
 xcpc_vss pc_tia vss cap_cmim w=9u l=9u ; 125 fF
+
+* post-amplifier cascode line
+* A long NMOS diode like the Vref one, so nc_pa tracks Vref with about 0.15 V
+* more overdrive and the pair under the cascodes keeps its Vds at every corner.
+xmpnc nc_pa pdiode vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; unit copy, 1 uA
+xmnnc nc_pa nc_pa vss vss sg13_lv_nmos w=0.36u l=20u ng=1 as=0.104p ad=0.104p ps=1.3u pd=1.3u ; Vgs near Vref + 0.15 V
+cw_nc_pa nc_pa vss 5f
 
 * reference level
 xmpref vref pdiode vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; unit copy, 1 uA

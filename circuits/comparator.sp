@@ -1,6 +1,9 @@
 * comparator: continuous-time comparator with an rhigh-set threshold and hysteresis
 .subckt comparator vdd vss inp inn out pb
 
+* bias diode
+xbias_diode pb pb vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; unit PMOS diode, 1 uA sunk by the bias
+
 * split tail
 xtail_p source_p pb vdd vdd sg13_lv_pmos w=12u l=4u ng=3 as=3.48p ad=3.48p ps=25.74u pd=25.74u ; three unit fingers, 3 uA
 xtail_n source_n pb vdd vdd sg13_lv_pmos w=12u l=4u ng=3 as=3.48p ad=3.48p ps=25.74u pd=25.74u ; three unit fingers, 3 uA
@@ -31,6 +34,9 @@ xgain_load second pb vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.
 * output inverter
 xinv_n out second vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u ; minimum, drives 10 fF
 xinv_p out second vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; minimum, drives 10 fF
+
+* bias line bypass
+xcpb pb vdd cap_cmim w=10u l=10u ; 150 fF, holds the sources' Vsg against ripple
 
 * wiring
 cw_source_p source_p vss 3f

@@ -2,16 +2,13 @@
 .subckt tia vdd vss in vref out fb nb pb pc
 
 * input pair
-xm1 fold1 in tail vss sg13_lv_nmos w=20u l=1u ng=4 as=5.8p ad=5.8p ps=42.32u pd=42.32u ; gm/ID 25, 145 uS sets GBW
-xm2 fold2 vref tail vss sg13_lv_nmos w=20u l=1u ng=4 as=5.8p ad=5.8p ps=42.32u pd=42.32u ; gm/ID 25, matched to xm1
+xm1 fold1 in tail vss sg13_lv_nmos w=40u l=2u ng=8 as=11.6p ad=11.6p ps=84.64u pd=84.64u ; gm/ID 25, 145 uS sets GBW, 80 um2 keeps the offset under 0.7 mV
+xm2 fold2 vref tail vss sg13_lv_nmos w=40u l=2u ng=8 as=11.6p ad=11.6p ps=84.64u pd=84.64u ; gm/ID 25, matched to xm1
 xmtail tail nb vss vss sg13_lv_nmos w=24u l=4u ng=12 as=6.96p ad=6.96p ps=54.96u pd=54.96u ; 12x unit, 12 uA for pair gm
-cw_tail tail vss 2f
 
 * folding sources
 xmsrc1 fold1 pb vdd vdd sg13_lv_pmos w=30u l=4u ng=8 as=8.7p ad=8.7p ps=64.64u pd=64.64u ; 7.5x unit, 7.5 uA
 xmsrc2 fold2 pb vdd vdd sg13_lv_pmos w=30u l=4u ng=8 as=8.7p ad=8.7p ps=64.64u pd=64.64u ; 7.5x unit, 7.5 uA
-cw_fold1 fold1 vss 3f
-cw_fold2 fold2 vss 3f
 
 * PMOS cascodes
 xmcas1 out pc fold1 vdd sg13_lv_pmos w=6u l=1u ng=3 as=1.74p ad=1.74p ps=13.74u pd=13.74u ; gm/ID 19, 1.5 uA
@@ -22,7 +19,6 @@ xmcas2 mirror pc fold2 vdd sg13_lv_pmos w=6u l=1u ng=3 as=1.74p ad=1.74p ps=13.7
 * near Vref like the output and the Vds mismatch offset stays small.
 xmdiode mirror mirror vss vss sg13_lv_nmos w=0.54u l=5u ng=1 as=0.157p ad=0.157p ps=1.66u pd=1.66u ; Vref diode density, 1.5 uA
 xmout out mirror vss vss sg13_lv_nmos w=0.54u l=5u ng=1 as=0.157p ad=0.157p ps=1.66u pd=1.66u ; Vref diode density, 1.5 uA
-cw_mirror mirror vss 2f
 
 * feedback
 xrf fb in vss rhigh w=0.5u l=280u b=0 m=1 ; 610 squares, 0.9 MOhm

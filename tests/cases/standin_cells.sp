@@ -1,7 +1,7 @@
 * Stand-in cells for testing the benches' own measurements against hand-worked answers.
 * Ideal sources and elements only, so every figure has a closed form.
 
-.subckt bias vdd vss iref vref_tia vref_pa nb_tia pb_tia pc_tia nb_pa pb_pa nb_sf pb_cmp
+.subckt bias vdd vss iref vref_tia vref_pa nb_tia pb_tia pc_tia nb_pa pb_pa nc_pa nb_sf pb_cmp
 * 20 uA from the rail, and the 1 uA reference into a resistor
 rload vdd vss 60k
 rref iref vss 100k
@@ -9,7 +9,7 @@ vtia vref_tia vss 0.5
 vpa vref_pa vss 0.5
 .ends bias
 
-.subckt core vdd vss in vref_tia vref_pa tia_out fb outp outn nb_tia pb_tia pc_tia nb_pa pb_pa
+.subckt core vdd vdd_pa vss in vref_tia vref_pa tia_out fb outp outn nb_tia pb_tia pc_tia nb_pa pb_pa nc_pa
 * one-pole TIA around vref: gain 1000, 100 kOhm output resistance into 200 fF, 1 MOhm feedback
 eamp internal vref_tia vref_tia in 1000
 rout internal tia_out 100k
