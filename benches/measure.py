@@ -97,9 +97,16 @@ def link(columns):
     rises = crossings(time, wake, 0.5, 0.0, time[-1])
     wake_us = (rises[0] - end) * 1e6 if rises else None
 
+    # Every edge after the last light edge counts, less the one fall that must follow it
+    # when the output is still high there.
     last_edge = FIRST_BIT + (max(bit for bit, level in enumerate(SEQUENCE) if level) + 1) * BIT
-    toggles = crossings(time, [a - b for a, b in zip(out, half)], 0.0, last_edge + 1e-6, end + DARK)
-    return {"bit_errors": errors, "wake_us": wake_us, "dark_toggles": len(toggles)}
+    level = [a - b for a, b in zip(out, half)]
+    edges = crossings(time, level, 0.0, last_edge, end + DARK)
+    expected = 1 if sample(time, level, last_edge) > 0 else 0
+    if len(edges) < expected:
+        raise MeasureError("the comparator never fell after the last light edge")
+    toggles = len(edges) - expected
+    return {"bit_errors": errors, "wake_us": wake_us, "dark_toggles": toggles}
 
 
 def powerup(columns):

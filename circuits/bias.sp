@@ -39,13 +39,13 @@ xmsinkcmpc pb_cmp iref sinkcmp vss sg13_lv_nmos w=8u l=2u ng=4 as=2.32p ad=2.32p
 * A long, strongly inverted diode gives pc a Vsg about 0.3 V above the
 * cascodes' own, which leaves that much across the PMOS sources and tracks
 * process and temperature far better than a resistor drop.
-xmsinkc pc_tia nref vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; unit copy, 1 uA
-xmpc pc_tia pc_tia vdd vdd sg13_lv_pmos w=1.5u l=10u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u ; strong inversion, Vsg near 0.75 V
-* pc is bypassed to both rails. Letting it follow only part of the ripple
-* lowers the common-mode current the folding nodes pass to the mirror, which
-* sets the TIA's 10 MHz supply gain. The split was tuned in simulation.
-xcpc_vdd pc_tia vdd cap_cmim w=5u l=5u ; 40 fF
-xcpc_vss pc_tia vss cap_cmim w=9u l=9u ; 125 fF
+xmsinkc pc_diode nref vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; unit copy, 1 uA
+xmpc pc_diode pc_diode vdd vdd sg13_lv_pmos w=1.5u l=10u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u ; strong inversion, Vsg near 0.75 V
+* The line is filtered to vss, so above its corner the cascode gates and the
+* folding nodes stand still against ground and rail ripple leaves only common
+* -mode current from the PMOS sources, which the mirror takes out.
+xrpc pc_diode pc_tia vss rhigh w=0.5u l=550u b=0 m=1 ; 1.6 MOhm
+xcpc pc_tia vss cap_cmim w=36.5u l=36.5u ; 2 pF, 50 kHz corner
 
 * post-amplifier cascode line
 * A long NMOS diode like the Vref one, so nc_pa tracks Vref with about 0.15 V

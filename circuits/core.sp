@@ -12,7 +12,7 @@ xpa vdd_pa vss tia_out vref_pa outp outn nb_pa pb_pa nc_pa postamp
 
 * PMOS line bypass
 xcpb_tia pb_tia vdd cap_cmim w=12u l=12u ; 220 fF
-xcpc_tia pc_tia vdd cap_cmim w=12u l=12u ; 220 fF
+xcpc_tia pc_tia vss cap_cmim w=12u l=12u ; 220 fF, the cascode line is held to ground
 xcpb_pa pb_pa vdd_pa cap_cmim w=16u l=16u ; 380 fF, the line's only bypass
 
 * NMOS line and Vref bypass

@@ -15,10 +15,13 @@ xmcas1 out pc fold1 vdd sg13_lv_pmos w=6u l=1u ng=3 as=1.74p ad=1.74p ps=13.74u 
 xmcas2 mirror pc fold2 vdd sg13_lv_pmos w=6u l=1u ng=3 as=1.74p ad=1.74p ps=13.74u pd=13.74u ; gm/ID 19, 1.5 uA
 
 * NMOS mirror
-* The mirror runs at the Vref diode's current density, so its diode sits
-* near Vref like the output and the Vds mismatch offset stays small.
-xmdiode mirror mirror vss vss sg13_lv_nmos w=0.54u l=5u ng=1 as=0.157p ad=0.157p ps=1.66u pd=1.66u ; Vref diode density, 1.5 uA
-xmout out mirror vss vss sg13_lv_nmos w=0.54u l=5u ng=1 as=0.157p ad=0.157p ps=1.66u pd=1.66u ; Vref diode density, 1.5 uA
+* Rail ripple reaches both folding branches as the same current through the
+* PMOS sources' drain capacitance, and only the mirror takes it out again, so
+* its pole sets the 10 MHz supply gain. Shorter than the Vref diode's L = 5 um
+* to move that pole up threefold, at the Vref diode's W/L so that its diode
+* still sits near Vref like the output.
+xmdiode mirror mirror vss vss sg13_lv_nmos w=0.3u l=2.8u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; Vref diode W/L, 1.5 uA
+xmout out mirror vss vss sg13_lv_nmos w=0.3u l=2.8u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; Vref diode W/L, 1.5 uA
 
 * feedback
 xrf fb in vss rhigh w=0.5u l=280u b=0 m=1 ; 610 squares, 0.9 MOhm

@@ -67,10 +67,32 @@ def test_link_late_output_is_an_error():
     assert measure.link(link_record(delay=0.6e-6))["bit_errors"] > 0
 
 
-def test_link_counts_dark_edges_only_after_the_guard():
+def test_link_counts_every_dark_edge():
     end = measure.FIRST_BIT + len(measure.SEQUENCE) * measure.BIT
     record = link_record(glitches=(end + 0.5e-6, end + 5e-6, end + 20e-6))
-    assert measure.link(record)["dark_toggles"] == 4
+    assert measure.link(record)["dark_toggles"] == 6
+
+
+def test_link_counts_a_chattering_fall():
+    # the final fall at end + 0.3 us bounces back up for 50 ns at end + 0.35 us
+    end = measure.FIRST_BIT + len(measure.SEQUENCE) * measure.BIT
+    record = link_record(glitches=(end + 0.35e-6,))
+    assert measure.link(record)["dark_toggles"] == 2
+
+
+def test_link_counts_a_glitch_just_after_the_last_light_edge():
+    # output still high from the last bit; a 50 ns dip before the real fall
+    end = measure.FIRST_BIT + len(measure.SEQUENCE) * measure.BIT
+    record = link_record(glitches=(end + 0.1e-6,))
+    assert measure.link(record)["dark_toggles"] == 2
+
+
+def test_link_missing_final_fall_fails():
+    end = measure.FIRST_BIT + len(measure.SEQUENCE) * measure.BIT
+    record = link_record()
+    record["out"] = [VDD if moment >= end - 0.5e-6 else value for moment, value in zip(record["time"], record["out"])]
+    with pytest.raises(measure.MeasureError, match="never fell"):
+        measure.link(record)
 
 
 def test_link_without_wake_has_no_figure():
