@@ -21,50 +21,50 @@ cload out 0 10f
 * whole rail
 ac dec 40 100k 100meg
 let gdb = db(v(xdut.cmp_p) - v(xdut.cmp_n))
-meas ac psr1m_db find gdb at=1meg
-meas ac psr10m_db find gdb at=10meg
+meas ac at_psr1m find gdb at=1meg
+meas ac at_psr10m find gdb at=10meg
 let tia = db(v(tia_out))
-meas ac tia_psr10m_db find tia at=10meg
-echo "psr1m_db = $&psr1m_db"
-echo "psr10m_db = $&psr10m_db"
-echo "tia_psr10m_db = $&tia_psr10m_db"
+meas ac at_tia_psr10m find tia at=10meg
+echo "psr1m_db = $&at_psr1m"
+echo "psr10m_db = $&at_psr10m"
+echo "tia_psr10m_db = $&at_tia_psr10m"
 alter vsupply acmag=0
 
 * one block's rail at a time
 alter vrail_tia acmag=1
 ac dec 40 100k 100meg
 let gdb = db(v(xdut.cmp_p) - v(xdut.cmp_n))
-meas ac psr1m_tia_db find gdb at=1meg
-meas ac psr10m_tia_db find gdb at=10meg
-echo "psr1m_tia_db = $&psr1m_tia_db"
-echo "psr10m_tia_db = $&psr10m_tia_db"
+meas ac at_psr1m_tia find gdb at=1meg
+meas ac at_psr10m_tia find gdb at=10meg
+echo "psr1m_tia_db = $&at_psr1m_tia"
+echo "psr10m_tia_db = $&at_psr10m_tia"
 alter vrail_tia acmag=0
 
 alter vrail_pa acmag=1
 ac dec 40 100k 100meg
 let gdb = db(v(xdut.cmp_p) - v(xdut.cmp_n))
-meas ac psr1m_pa_db find gdb at=1meg
-meas ac psr10m_pa_db find gdb at=10meg
-echo "psr1m_pa_db = $&psr1m_pa_db"
-echo "psr10m_pa_db = $&psr10m_pa_db"
+meas ac at_psr1m_pa find gdb at=1meg
+meas ac at_psr10m_pa find gdb at=10meg
+echo "psr1m_pa_db = $&at_psr1m_pa"
+echo "psr10m_pa_db = $&at_psr10m_pa"
 alter vrail_pa acmag=0
 
 alter vrail_sf acmag=1
 ac dec 40 100k 100meg
 let gdb = db(v(xdut.cmp_p) - v(xdut.cmp_n))
-meas ac psr1m_sf_db find gdb at=1meg
-meas ac psr10m_sf_db find gdb at=10meg
-echo "psr1m_sf_db = $&psr1m_sf_db"
-echo "psr10m_sf_db = $&psr10m_sf_db"
+meas ac at_psr1m_sf find gdb at=1meg
+meas ac at_psr10m_sf find gdb at=10meg
+echo "psr1m_sf_db = $&at_psr1m_sf"
+echo "psr10m_sf_db = $&at_psr10m_sf"
 alter vrail_sf acmag=0
 
 alter vrail_cmp acmag=1
 ac dec 40 100k 100meg
 let gdb = db(v(xdut.cmp_p) - v(xdut.cmp_n))
-meas ac psr1m_cmp_db find gdb at=1meg
-meas ac psr10m_cmp_db find gdb at=10meg
-echo "psr1m_cmp_db = $&psr1m_cmp_db"
-echo "psr10m_cmp_db = $&psr10m_cmp_db"
+meas ac at_psr1m_cmp find gdb at=1meg
+meas ac at_psr10m_cmp find gdb at=10meg
+echo "psr1m_cmp_db = $&at_psr1m_cmp"
+echo "psr10m_cmp_db = $&at_psr10m_cmp"
 alter vrail_cmp acmag=0
 
 .endc

@@ -48,10 +48,11 @@ xrpc pc_diode pc_tia vss rhigh w=0.5u l=550u b=0 m=1 ; 1.6 MOhm
 xcpc pc_tia vss cap_cmim w=36.5u l=36.5u ; 2 pF, 50 kHz corner
 
 * post-amplifier cascode line
-* A long NMOS diode like the Vref one, so nc_pa tracks Vref with about 0.15 V
-* more overdrive and the pair under the cascodes keeps its Vds at every corner.
+* A long NMOS diode like the Vref one, so nc_pa tracks Vref with about 0.2 V
+* more overdrive. The pair and its cascode share about 0.38 V when slow and hot
+* at 1.08 V, which leaves only a few mV each above max(Vdsat, 4 UT) + 50 mV.
 xmpnc nc_pa pdiode vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; unit copy, 1 uA
-xmnnc nc_pa nc_pa vss vss sg13_lv_nmos w=0.36u l=20u ng=1 as=0.104p ad=0.104p ps=1.3u pd=1.3u ; Vgs near Vref + 0.15 V
+xmnnc nc_pa nc_pa vss vss sg13_lv_nmos w=0.36u l=18u ng=1 as=0.104p ad=0.104p ps=1.3u pd=1.3u ; Vgs near Vref + 0.2 V, splits the room between pair and cascode
 cw_nc_pa nc_pa vss 5f
 
 * reference level
