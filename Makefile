@@ -1,13 +1,16 @@
-# anser-wake: gm/ID tables, correlator build, tests and sign-off
+# anser-wake: gm/ID tables, correlator build, core layout, tests and sign-off
 
 PYTHON ?= python3
 VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid rtl signoff test pytest pending clean
+.PHONY: all gmid rtl gds plot signoff crossings test pytest pending clean
 
-all: gmid rtl signoff
+CROSSINGS := ss_hot_low ff_hot_low ff_cold_low ss_cold_low_bcs ff_hot_high_wcs ss_cold_high tt_hot_low
+CROSSING_BENCHES := headroom ac loop psr thresh powerup link
+
+all: gmid rtl gds signoff
 
 gmid: build/gmid/.done
 
@@ -24,17 +27,35 @@ build/rtl/correlator.vvp: rtl/correlator.sv
 
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet pytest
+	$(VENV)/bin/pip install --quiet pytest gdstk klayout
+
+# the drawn core, from the kit's PCells
+gds: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py circuits/core.sp circuits/tia.sp circuits/postamp.sp | $(VENV)/bin/pytest
+	$(VENV)/bin/python layout/core.py --out $@
+
+# layout picture for the docs, committed
+plot: build/gds/core.gds
+	$(VENV)/bin/python layout/plot_core.py build/gds/core.gds doc/core_layout.png
 
 pytest: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff: rtl
+signoff: rtl gds
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
 	done; exit $$status
+
+# each block's shortest benches once at the crossings, outside CI; the log is recorded in doc/crossings.rst
+crossings: rtl gds
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim signoff/crossings/wakerx.toml $$bench --corner $$corner 2>&1 | grep -E '^(row|$$bench )'; \
+	done; done | tee build/crossings/log.txt
 
 pending:
 	@echo "== signoff/pending"

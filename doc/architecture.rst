@@ -10,8 +10,10 @@ Everything runs from the 1.2 V always-on rail, which also feeds the always-on lo
 
 .. code-block:: text
 
-   iref (1 uA) --> bias --+-- nb_tia, nb_pa, nb_sf   NMOS gate lines, ground-referenced
-                          +-- pb_tia, pc_tia, pb_pa, pb_cmp   PMOS gate lines, bypassed to vdd
+   iref (1 uA) --> bias --+-- nb_tia, nb_pa, nb_sf, nc_pa   NMOS gate lines, ground-referenced
+                          +-- pb_tia   PMOS gate line, bypassed to vdd
+                          +-- pc_tia   PMOS cascode line, filtered to vss
+                          +-- pb_pa, pb_cmp   1 uA sinks into local PMOS diodes
                           +-- vref_tia, vref_pa   one Vref, two RC filters
                                    |
    photodiode --> in --> tia --> tia_out --+--> postamp --> pa_p, pa_n --> follower x2 --> cmp_p, cmp_n
@@ -25,18 +27,22 @@ Blocks and ports
 ----------------
 
 Each block is one subcircuit in ``circuits/``, sized from the gm/ID tables that ``gmid/sweep.py`` builds.
-The TIA and the post-amplifier together form ``core``, the cell that will be drawn.
+The TIA and the post-amplifier together form ``core``, the cell that is drawn by ``layout/core.py``.
+The post-amplifier has its own supply pin on ``core`` (``vdd_pa``), and the followers and the comparator have their own in ``chain``, the subcircuit of ``circuits/wakerx.sp`` that holds the whole analog chain.
+``wakerx`` joins every supply and joins ``tia_out`` to ``fb``, and the loop and psr benches use ``chain`` with those joins opened.
 
 ============ ================================================================================ ===========
 Cell         Ports                                                                            Current, tt
 ============ ================================================================================ ===========
-bias         vdd vss iref vref_tia vref_pa nb_tia pb_tia pc_tia nb_pa pb_pa nb_sf pb_cmp      1 + 3 uA
+bias         vdd vss iref vref_tia vref_pa nb_tia pb_tia pc_tia nb_pa pb_pa nc_pa nb_sf pb_cmp 1 + 6 uA
 tia          vdd vss in vref out fb nb pb pc                                                  15 uA
-postamp      vdd vss inp inn outp outn nb pb                                                  10 uA
-core         vdd vss in vref_tia vref_pa tia_out fb outp outn nb_tia pb_tia pc_tia nb_pa pb_pa 25 uA
+postamp      vdd vss inp inn outp outn nb pb nc                                               10 uA
+core         vdd vdd_pa vss in vref_tia vref_pa tia_out fb outp outn nb_tia pb_tia pc_tia     25 uA
+             nb_pa pb_pa nc_pa
 follower     vdd vss in out nb                                                                4 uA each
 comparator   vdd vss inp inn out pb                                                           8 uA
-wakerx       vdd vss iref in out                                                              45 uA
+chain        vdd vdd_pa vdd_sf vdd_cmp vss iref in out tia_out fb                             47 uA
+wakerx       vdd vss iref in out                                                              47 uA
 correlator   clk rst_n din code[15:0] wake                                                    logic
 ============ ================================================================================ ===========
 
@@ -53,22 +59,33 @@ R_F (0.9 MOhm of rhigh) with C_F (58 fF) in parallel runs from ``fb`` to ``in``.
 In darkness R_F holds ``in`` and the output at Vref.
 
 Folding keeps the pair's drains near vdd, so the pair and the tail have several hundred millivolts of room at every corner, and the output sits at Vref on a ground-referenced NMOS mirror.
-The post-amplifier's input level is unchanged from a telescopic stage.
-The supply reaches the output only through the output conductance of the PMOS cascodes, whose gates are bypassed to vdd, so the TIA's closed-loop supply gain stays below -34 dB at 1 and 10 MHz.
+The input pair is 40 um by 2 um a side, so its offset stays near 0.6 mV and the thresholds keep their room under mismatch at fast.
+
+Rail ripple reaches the TIA in two ways, and both are taken out at their cause.
+The cascode line ``pc_tia`` is filtered to vss (1.6 MOhm and 2 pF, about 50 kHz), so above that corner the cascode gates and the folding nodes stand still against ground, and the pair's gate-drain capacitance couples nothing into ``in`` or ``vref_tia``.
+The PMOS sources then see the whole ripple across their drain capacitance and inject the same current into both branches, which only the NMOS mirror can take out again.
+The mirror (W = 0.3 um, L = 2.8 um) is kept short, so its pole lies well above 10 MHz.
+Its W/L equals the Vref diode's, so the mirror diode still sits near Vref like the output.
 
 Bias and Vref
 ~~~~~~~~~~~~~
 
 The 1 uA reference enters an NMOS diode.
-NMOS gate lines (``nb_*``) are the gate of a W=2u L=4u diode at 1 uA and PMOS lines (``pb_*``) the gate of a W=4u L=4u diode at 1 uA, so each block sets its current by the width of a unit device.
-``pc_tia`` biases the TIA's PMOS cascodes.
+NMOS gate lines (``nb_*``) are the gate of a W=2u L=4u diode at 1 uA, and ``pb_tia`` the gate of a W=4u L=4u PMOS diode at 1 uA, so each block sets its current by the width of a unit device.
+The post-amplifier and the comparator have their own supply pins and make their PMOS gate lines in a local unit diode, into which the bias sinks 1 uA through a cascoded NMOS unit device.
+Each PMOS gate line then follows the rail of the block that uses it, which keeps one block's ripple out of another and lets the psr bench measure each block's own path.
+``pc_tia`` biases the TIA's PMOS cascodes from a long PMOS diode through the filter described above.
+``nc_pa`` biases the post-amplifier's NMOS cascodes from a long NMOS diode (W = 0.36 um, L = 18 um) at 1 uA, about 0.2 V above Vref.
 Vref (0.45 to 0.55 V, 0.449 V at fast in a scratch block-level run) comes from a PMOS mirror branch into a ground-referenced NMOS diode, and the TIA's and the post-amplifier's Vref gates each take their own rhigh and MIM filter from that node, with a corner of 40 to 50 kHz at tt.
 A shared filtered node would carry the post-amplifier gate's coupling from ``tia_out`` back into the TIA's reference input.
 
 Post-amplifier, followers and comparator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The post-amplifier is an NMOS pair with diode-connected PMOS loads, half of each branch carried by PMOS bleed sources so the loads run near gm/ID 20, for a gain of about 2.5 and an output common mode near 0.8 V.
+The post-amplifier is an NMOS pair with NMOS cascodes and diode-connected PMOS loads, half of each branch carried by PMOS bleed sources so the loads run near gm/ID 20, for a gain of about 2.5 and an output common mode near 0.8 V.
+The loads tie both outputs to ``vdd_pa``, so the outputs carry the rail ripple as common mode.
+Without the cascodes the pair's gate-drain capacitance would couple that ripple into ``tia_out``, where the TIA's loop gain is small at 10 MHz, and the post-amplifier would amplify it as a signal.
+The cascodes hold the pair's drains still against ground.
 ``outp`` is the drain on the Vref side, so ``outp - outn`` rises with light.
 The followers are NMOS source followers with 4 uA NMOS sinks.
 
@@ -92,7 +109,8 @@ The budgets are hand calculations made for the plan. The figures measured on the
 
 Headroom
    Every tail, sink, current source and cascode keeps max(Vdsat, 4 UT) + 50 mV at the slow corner (ss, 1.08 V, 0 C) and at the fast corner (ff, 1.32 V, 70 C), where thresholds are lowest and cascodes are shortest of room.
-   The headroom bench reads every such device from a dark transient at all three corners.
+   The headroom bench reads every such device from a dark transient at all three corners, and at 0 and 70 C with 1.08 and 1.32 V at each process corner.
+   The post-amplifier is the tightest stack: between its outputs (vdd_pa less a load's Vsg) and its tail (Vref less the pair's Vgs) there are about 0.38 V when slow and hot at 1.08 V, and its pair and cascode need 0.36 V of that.
 
 Loop and bandwidth
    Above 70 kHz the photodiode grounds the far end of R_F, so R_F loads the TIA output.
@@ -110,7 +128,11 @@ Noise
    R_F, the TIA pair's white noise on C_in, its flicker noise, the bias and the later stages add to about 0.8 nA rms from 1 kHz to 2 MHz.
 
 Supply current
-   Reference 1, bias 3, TIA 15, post-amplifier 10, followers 8 and comparator 8 uA: 45 uA at tt.
+   Reference 1, bias 6, TIA 15, post-amplifier 10, followers 8 and comparator 8 uA: 48 uA at tt, of which the bias diodes in the post-amplifier and the comparator take 1 uA each.
+
+Supply rejection
+   The post-amplifier, followers and comparator each take the ripple on their own pin as common mode, and only mismatch turns it into a differential signal.
+   The TIA's path through the mirror is the largest that is left, and the target is -26 dB at 10 MHz (6 dB inside the row) at every corner, at the supply and temperature ends, and at mean plus 3 sigma of mismatch.
 
 Start-up and link timing
    At power-up the rising Vref charges the photodiode through R_F, which the chain reads as light.
@@ -130,13 +152,13 @@ ac        photodiode current to the differential follower outputs               
 loop      Tian probe between tia_out and fb                                     pm_deg, ugf_mhz
 noise     .noise, input-referred, 1 kHz to 2 MHz                                inoise_na
 thresh    light ramp 0 to 60 nA and back, above the dark current                rise_na, fall_na, dark_offset_mv
-psr       vdd to the differential follower outputs                              psr1m_db, psr10m_db
+psr       vdd to the differential follower outputs, whole and one block at a time psr1m_db, psr10m_db, psr10m_BLOCK_db
 link      whole chain and correlator in d_cosim, 24 bits, 24 us dark, ripple    bit_errors, wake_us, dark_toggles
 supply    dark transient at 1.2 V                                               idd_ua
 powerup   10 us supply ramp in darkness                                         ready_us
 headroom  operating points from a dark transient                                vds_margin_mv
 ========= ===================================================================== ===================================
 
-The threshold rows also run 30 mismatch samples at each corner.
-The crossings (ss hot, ff cold at 1.08 V, ss with bcs passives, ff with wcs passives) are run once by hand before the corners close.
-The Python model, the correlator's own testbench and OpenROAD flow, the drawn core and the planted faults follow.
+The threshold and psr rows also run 30 mismatch samples at each corner, and the headroom and psr rows run at 0 and 70 C with 1.08 and 1.32 V at each corner.
+``make crossings`` runs each block's shortest bench once at seven crossings of process, supply, temperature and passives, outside CI.
+The Python model, the correlator's own testbench and OpenROAD flow, and the planted faults follow.

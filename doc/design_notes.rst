@@ -77,3 +77,43 @@ Vref at fast
 The plan puts Vref between 0.45 and 0.55 V, and the first bias gives 0.498 V at tt, 0.550 V at slow and 0.449 V at fast (block-level run).
 The NMOS diode under the Vref mirror branch follows the threshold, which spans about 0.1 V between the corners, so the range cannot be held with margin at both ends.
 No row depends on the exact level, and the headroom bench shows the TIA's pair and tail keep their room at fast (57 mV or more on the tail), so it is left as it is until the bias is revisited.
+
+Post-amplifier ripple into tia_out
+----------------------------------
+
+The post-amplifier's diode loads tie both outputs to the rail, so its outputs carry the ripple as common mode, and the pair's gate-drain capacitance coupled it into ``tia_out``.
+At 10 MHz the TIA's loop gain is small, so the post-amplifier then amplified its own ripple as a signal (-18.7 dB on its own rail at fast in the first-cut review).
+NMOS cascodes now hold the pair's drains, with their gate line ``nc_pa`` from a long NMOS diode about 0.2 V above Vref.
+The post-amplifier's own path is -44 dB at 10 MHz at every corner (psr bench, ``psr10m_pa_db``).
+
+A split psr bench that measured the bias lines
+----------------------------------------------
+
+The first split of the rail by block gave each block -4 to -12 dB at 1 MHz while the whole rail gave -30 dB.
+The post-amplifier's and comparator's PMOS gate lines were made in the bias block on the TIA's rail and filtered there, so driving one rail alone moved the Vsg of every PMOS source on the other, and the large common-mode responses cancelled only in the sum.
+These two blocks now make their PMOS gate lines in a local unit diode, into which the bias sinks 1 uA through a cascoded NMOS copy, so each line follows its own block's rail.
+The split then reads -44 dB (post-amplifier), -55 dB (comparator) and -68 dB (followers) at 10 MHz at fast, and the TIA with its bias lines is the largest path.
+
+TIA supply path at 10 MHz
+-------------------------
+
+The first cut bypassed ``pc_tia`` partly to vdd and partly to vss, in a ratio tuned in simulation, so that two common-mode currents into the folding nodes cancelled.
+We replaced the split by a filter to ground (1.6 MOhm and 2 pF) so the folding nodes stand still, which leaves the PMOS sources' drain capacitance as the only injection, in both branches alike.
+With the first mirror (W = 0.54 um, L = 5 um) the psr bench then gave -21.3 dB at 10 MHz at fast, because the mirror's pole near 40 MHz cannot cancel that common-mode current.
+A mirror of the same W/L and a third of the area (W = 0.3 um, L = 2.8 um) gives -29.2 dB at fast and -28.8 dB at slow.
+A still shorter one (L = 1.5 um) gave -34.5 dB, but raised the TIA's offset sigma from 0.78 to 1.12 mV, which cost 1.6 nA at plus 3 sigma on the rising threshold at fast.
+
+Threshold spread from the TIA pair
+----------------------------------
+
+After the post-amplifier was cascoded, the rising threshold at fast reached 38.5 nA at plus 3 sigma, and the thresh bench's dark offset (``in`` less ``vref_tia``) had a sigma of 1.26 mV.
+At R_F of 0.61 MOhm that alone is 2.1 nA of the 3.75 nA sigma.
+The TIA pair went from 20 um by 1 um to 40 um by 2 um a side, which halved the dark offset's sigma and brought plus 3 sigma to 36.3 nA, while the bandwidth at slow fell only from 2.32 to 2.30 MHz.
+
+Post-amplifier headroom when slow and hot
+-----------------------------------------
+
+The cascodes take part of the room between the post-amplifier's outputs and its tail.
+At ss, 70 C, 1.08 V that room is about 0.38 V, and the pair and the cascode each need max(Vdsat, 4 UT) + 50 mV, about 0.18 V.
+With the cascode diode at L = 11 um the pair kept only 126 mV of Vds at fast, with L = 20 um the cascode was 32 mV short at ss, 70 C, 1.08 V, and with wider cascodes (W = 16 um) no diode length cleared both ends.
+L = 18 um splits the room, leaving the pair 1 mV at slow and the cascode 6 mV short at ss, 70 C, 1.08 V (headroom bench at 0 and 70 C, 1.08 and 1.32 V).

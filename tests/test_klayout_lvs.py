@@ -31,6 +31,7 @@ def write(folder, report, log):
 @pytest.mark.parametrize("report, log, count", [
     (reports.matched(), reports.MATCH_LOG, 0),
     (reports.swapped_drain_and_gate(), reports.MISMATCH_LOG, 4),
+    (reports.swapped_with_net_log(), reports.MISMATCH_LOG, 4),
     (reports.unlabelled_port(), reports.MISMATCH_LOG, 1),
     (reports.long_keys(), reports.MISMATCH_LOG, 5),
     (reports.without_schematic(), reports.MISMATCH_LOG, 1),
@@ -153,3 +154,28 @@ def test_deck_counts_the_swapped_nmos(tmp_path):
     result = run(gds, CASES / "lvs_cell_wrong.sp", "--run-dir", tmp_path / "run")
     assert result.returncode == 0, result.stderr
     assert re.search(r"^lvs_mismatches = 4$", result.stdout, re.MULTILINE), result.stdout
+
+
+def fake_kit(root, body):
+    """A stand-in for the kit's run_lvs.py under a made-up PDK_ROOT."""
+    deck = root / "nokit" / klayout_lvs.KIT_LVS
+    deck.parent.mkdir(parents=True)
+    deck.write_text("import sys\nfrom pathlib import Path\n"
+                    "folder = Path(next(a for a in sys.argv if a.startswith('--run_dir=')).split('=', 1)[1])\n" + body)
+    return str(root / "nokit")
+
+
+@pytest.mark.parametrize("body, message", [
+    ("sys.exit(3)\n", "exited with 3"),
+    ("print('starting')\n", "missing"),
+    ("(folder / 'cell.lvsdb').write_text(" + repr(reports.swapped_drain_and_gate()) + ")\n"
+     "(folder / 'cell.log').write_text(" + repr(reports.MISMATCH_LOG) + ")\n"
+     "print('ERROR: RuntimeError: in Netlist::write')\n", "deck failed"),
+])
+def test_failed_deck_run_fails(tmp_path, body, message):
+    gds = tmp_path / "cell.gds"
+    gds.write_bytes(b"\x00\x06\x00\x02\x02\x58")
+    result = run(gds, CASES / "lvs_cell.sp", "--run-dir", tmp_path / "run", PDK_ROOT=fake_kit(tmp_path, body))
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert "lvs_mismatches" not in result.stdout

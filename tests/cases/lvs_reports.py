@@ -53,6 +53,13 @@ def swapped_drain_and_gate():
     return xref("X", ["N(5 6 1)", "N(3 1 0)", "N(2 2 0)", "N(1 4 0)", "P(2 0 1)", "D(3 2 1)", "D(1 1 0)"])
 
 
+def swapped_with_net_log():
+    """swapped_drain_and_gate with the comparer's log, which repeats two of its nets."""
+    log = ("  L(\n   M(E B('Net $5 is not matching any net from reference netlist'))\n"
+           "   M(E B('Net out is not matching any net from reference netlist'))\n  )\n")
+    return xref("X", ["N(5 6 1)", "N(3 1 0)", "N(2 2 0)", "N(1 4 0)", "P(2 0 1)", "D(3 2 1)", "D(1 1 0)"], log)
+
+
 def unlabelled_port():
     """Every item matches, and the deck's port check logs one error."""
     log = "  L(\n   M(E B('Port mismatch \\'$2\\' vs. \\'OUT\\''))\n   M(W B('a warning'))\n  )\n"
