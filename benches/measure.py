@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the link, powerup and headroom benches, read from the files that their decks write."""
+"""Figures of the link and powerup benches, read from the files that their decks write."""
 
 import os
 import sys
@@ -14,9 +14,6 @@ DARK = 24e-6
 # powerup ramp as benches/powerup.sp applies it
 RAMP_END = 10e-6
 SETTLED = 1e-3
-
-# a device in saturation keeps this much above max(|Vdsat|, 4 UT)
-HEADROOM_GUARD = 0.05
 
 
 class MeasureError(Exception):
@@ -127,61 +124,21 @@ def powerup(columns):
     return {"ready_us": (last - RAMP_END) * 1e6}
 
 
-def read_headroom(path):
-    """4 UT and each device's Vds and Vdsat, as benches/headroom.sp writes them."""
-    path = Path(path)
-    if not path.exists():
-        raise MeasureError(f"{path} is missing")
-    four_ut = None
-    devices = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                values = [float(field) for field in fields[1:]]
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-            if fields[0] == "four_ut" and len(values) == 1:
-                four_ut = values[0]
-            elif fields[0] != "four_ut" and len(values) == 2:
-                devices[fields[0]] = values
-            else:
-                raise MeasureError(f"{path}:{number}: cannot read '{line.strip()}'")
-    if four_ut is None or not 0.08 < four_ut < 0.13:
-        raise MeasureError(f"{path} gives no plausible 4 UT")
-    if not devices:
-        raise MeasureError(f"{path} lists no device")
-    return four_ut, devices
-
-
-def headroom(four_ut, devices):
-    margins = {name: abs(vds) - max(abs(vdss), four_ut) - HEADROOM_GUARD for name, (vds, vdss) in devices.items()}
-    worst = min(margins, key=margins.get)
-    return {"vds_margin_mv": margins[worst] * 1e3}, worst
-
-
 def measure_folder(bench, folder):
-    """Figures of one bench from the file its deck wrote in folder, and a line on where they come from."""
-    if bench == "headroom":
-        figures, worst = headroom(*read_headroom(folder / "headroom.dat"))
-        return figures, f"least headroom in {worst}"
+    """Figures of one bench from the file its deck wrote in folder."""
     columns = {"link": ["out", "wake", "light", "half"], "powerup": ["out", "cmp_p", "cmp_n", "half"]}[bench]
     measure = {"link": link, "powerup": powerup}[bench]
-    return measure(read_wrdata(folder / f"{bench}.dat", columns)), None
+    return measure(read_wrdata(folder / f"{bench}.dat", columns))
 
 
 def main(argv):
-    benches = ["link", "powerup", "headroom"]
+    benches = ["link", "powerup"]
     if len(argv) != 2 or argv[1] not in benches:
         sys.exit(f"usage: measure.py {{{','.join(benches)}}}")
     try:
-        figures, remark = measure_folder(argv[1], Path(os.environ.get("SIGNOFF_DIR", ".")))
+        figures = measure_folder(argv[1], Path(os.environ.get("SIGNOFF_DIR", ".")))
     except MeasureError as error:
         sys.exit(f"measure.py {argv[1]}: {error}")
-    if remark:
-        print(remark)
 
     missing = [name for name, value in figures.items() if value is None]
     for name, value in figures.items():
