@@ -24,6 +24,6 @@ xmdiode mirror mirror vss vss sg13_lv_nmos w=0.3u l=2.8u ng=1 as=0.087p ad=0.087
 xmout out mirror vss vss sg13_lv_nmos w=0.3u l=2.8u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; Vref diode W/L, 1.5 uA
 
 * feedback
-xrf fb in vss rhigh w=0.5u l=280u b=0 m=1 ; 610 squares, 0.9 MOhm
+xrf fb in vss rhigh w=0.5u l=34.41u b=7 m=1 ; eight 34.4 um stripes, 610 squares in all, 0.9 MOhm
 xcf fb in cap_cmim w=6.2u l=6.2u ; 58 fF C_F, 58 deg margin at tt, 52 at fast
 .ends tia

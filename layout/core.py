@@ -19,8 +19,7 @@ PA = {
     "mbias": ("pmos", 4, 4, 1), "mbleed1": ("pmos", 10, 4, 2), "mbleed2": ("pmos", 10, 4, 2),
     "mload1": ("pmos", 8, 1, 2), "mload2": ("pmos", 8, 1, 2),
 }
-CAP_COLUMNS = [["cout", "cvref_pa"], ["cvref_tia"], ["cnb_pa", "cnc_pa"], ["cnb_tia", "cpc_tia"], ["csupply"], ["cpb_pa", "cpb_tia"]]
-RF = {"w": 0.5, "l": 280, "b": 0}
+RF = {"w": 0.5, "l": 34.41, "b": 7}
 CF = (6.2, 6.2)
 CAPS = {  # name: (top net, bottom net, w, l)
     "cout": ("tia_out", "vss", 8, 8), "cvref_pa": ("vref_pa", "vss", 6, 6), "cvref_tia": ("vref_tia", "vss", 6, 6),
@@ -41,8 +40,6 @@ CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 GRID = 0.005
 TRACK = 0.3   # M2 tracks, M3 trunks and M4 lines
 GAP = 0.7     # activ to activ between PCells of one row, clear of pSD spacing
-LINE_PITCH = 0.9
-CAP_GAP = 3.6   # Metal5 to Metal5 between capacitor columns, room for one TopMetal1 island
 
 
 def snap(value):
@@ -247,60 +244,44 @@ def build(out):
     top = library.new_cell("core")
     kit = Kit(library)
     draw = Drawing(top)
+    ports = {}
 
-    def trunk(net, x, y0, y1):
+    def trunk(x, y0, y1):
         draw.vline("Metal3", x, y0, y1)
 
-    # feedback resistor along the bottom, its in end on the left
-    rf = kit.cell("rhigh", w=RF["w"], l=RF["l"], b=RF["b"])
-    (rx0, ry0), (rx1, ry1) = rf.bounding_box()
-    heads = sorted((polygon.bounding_box() for polygon in rf.polygons
-                    if (polygon.layer, polygon.datatype) == LAYERS["Metal1"]), key=lambda box: box[0][1])
-    x_rf = 0.5
-    # Turned by -90 degrees, the PCell's bottom head becomes the left (in) end.
-    origin = (snap(x_rf - ry0), snap(-rx0 + 0.5 - (rx1 - rx0)))
-    top.add(gdstk.Reference(rf, origin, rotation=-1.5707963267948966))
-
-    def turned(point):
-        return origin[0] + point[1], origin[1] - point[0]
-
-    in_head = turned(((heads[0][0][0] + heads[0][1][0]) / 2, (heads[0][0][1] + heads[0][1][1]) / 2))
-    fb_head = turned(((heads[1][0][0] + heads[1][1][0]) / 2, (heads[1][0][1] + heads[1][1][1]) / 2))
-    rf_top = origin[1] + 0.2 + 0.5
-    rf_end = turned((0, ry1))[0]
-
-    # fb line under the core, back to C_F
-    y_fb = rf_top + 0.9
-    draw.square("Metal1", fb_head[0], fb_head[1], 0.4)
-    draw.stack(fb_head[0], fb_head[1], 1, 2)
-    draw.vline("Metal2", fb_head[0], fb_head[1], y_fb)
-    draw.label("Metal2", fb_head[0] - 2, y_fb, "fb")
+    def width_of(kind, w, l, ng):
+        return kit.cell(kind, w=w, l=l, ng=ng).bounding_box()[1][0]
 
     # substrate spine
-    y_spine = y_fb + 1.0
-    x_end = rf_end + 1.0
-    draw.tap(0.5, x_end, y_spine)
-    draw.label("Metal1", 2.0, y_spine, "vss")
+    y_spine = 0.8
     base = y_spine + 0.3
 
-    lines = ["tia_out", "vref_pa", "vref_tia", "nb_pa", "nc_pa", "nb_tia", "pb_pa", "pb_tia", "pc_tia", "vdd_pa", "vdd"]
-    y_caps = base + 0.6
-    line_y = {net: y_caps + 2.0 + LINE_PITCH * index for index, net in enumerate(lines)}
-    line_start = {}
+    # R_F stands at the left edge, both heads at its foot
+    rf = kit.cell("rhigh", w=RF["w"], l=RF["l"], b=RF["b"])
+    (rx0, ry0), (rx1, ry1) = rf.bounding_box()
+    rf_origin = (snap(0.5 - rx0), snap(y_spine + 1.1 - ry0))
+    top.add(gdstk.Reference(rf, rf_origin))
+    heads = sorted(((box[0][0] + box[1][0]) / 2 + rf_origin[0], (box[0][1] + box[1][1]) / 2 + rf_origin[1])
+                   for box in (polygon.bounding_box() for polygon in rf.polygons
+                               if (polygon.layer, polygon.datatype) == LAYERS["Metal1"]))
+    fb_head, in_head = heads
+    rf_right = rf_origin[0] + rx1
+    rf_top = rf_origin[1] + ry1
 
-    # TIA, its widest row (the folding sources) just inside the left edge
+    # TIA, clear of R_F and C_F on its left
     kind, w, l, ng = TIA["msrc1"]
-    src_row = kit.cell(kind, w=2 * w, l=l, ng=2 * ng).bounding_box()[1][0] + 2 * (GAP + l + 0.68)
-    x_tia = snap(x_rf + src_row / 2 + 1.2)
+    src_row = width_of(kind, 2 * w, l, 2 * ng) + 2 * (GAP + l + 0.68)
+    kind, w, l, ng = TIA["m1"]
+    pair_width = width_of(kind, 2 * w, l, 2 * ng)
+    cf_x = snap(rf_right + 3.2)
+    cf_size = CF[0] + 1.2
+    x_tia = snap(max(rf_right + 1.8 + src_row / 2, cf_x + cf_size + 1.5 + GAP + l + 0.68 + pair_width / 2))
 
     # input pair, ABBAABBA in two-finger units about the tail strips
     strips, fingers = interleave("ABBAABBA", {"A": "fold1", "B": "fold2", "shared": "tail"})
-    kind, w, l, ng = TIA["m1"]
     finger = w / ng
     y = base + 1.35
-    probe = kit.cell(kind, w=2 * w, l=l, ng=2 * ng)
-    width = probe.bounding_box()[1][0]
-    pair = Mos(kit, draw, kind, 2 * w, l, 2 * ng, snap(x_tia - width / 2), y)
+    pair = Mos(kit, draw, kind, 2 * w, l, 2 * ng, snap(x_tia - pair_width / 2), y)
     dummies = [dummy(kit, draw, kind, finger, l, pair.x0 - GAP - (l + 0.68), y, base - 0.3),
                dummy(kit, draw, kind, finger, l, pair.x1 + 0.15 + GAP, y, base - 0.3)]
     y_in = pair.gate_bar([i for i, f in enumerate(fingers) if f == "A"], "bottom")
@@ -309,44 +290,44 @@ def build(out):
     pair.tracks({}, levels, strips)
     tia_pair_levels = levels
 
-    # in, from the resistor's head up to the pair's bottom bar
+    # in, from R_F's head along Metal2 to the pair's bottom bar
     x_in = pair.gates[0][0] + 0.6
-    draw.box("Metal1", in_head[0] - 0.2, in_head[1] - 0.2, x_in + 0.2, in_head[1] + 0.2)
-    draw.stack(x_in, in_head[1], 1, 3)
-    draw.stack(x_in, y_in, 1, 3)
-    trunk("in", x_in, in_head[1], y_in)
-    draw.label("Metal3", x_in, (in_head[1] + y_in) / 2, "in")
+    draw.via(1, in_head[0], in_head[1])
+    draw.vline("Metal2", in_head[0], in_head[1], y_in, width=0.5)
+    draw.hline("Metal2", in_head[0], x_in, y_in)
+    draw.via(1, x_in, y_in)
+    draw.label("Metal2", (in_head[0] + x_in) / 2, y_in, "in")
 
-    # C_F left of the pair, its bottom plate on in
+    # C_F between R_F and the pair, its bottom plate on in
     cf = kit.cell("cmim", w=CF[0], l=CF[1])
     (cx0, cy0), (cx1, cy1) = cf.bounding_box()
-    cf_x = dummies[0].x0 - 1.5 - (cx1 - cx0)
-    cf_y = y_caps
+    cf_y = y_in - 1.0
     top.add(gdstk.Reference(cf, (snap(cf_x - cx0), snap(cf_y - cy0))))
     x_in_plate = cf_x + (cx1 - cx0) - 1.2
-    draw.hline("Metal3", x_in_plate, x_in, y_in)
-    draw.stack(x_in_plate, y_in, 3, 5)
-    # fb: top plate tab to an island left of the plate, down to the fb line
+    draw.stack(x_in_plate, y_in, 2, 5)
+
+    # fb: top plate tab to an island left of the plate, Metal3 back to R_F's head
     tab_y = cf_y + (cy1 - cy0) / 2
     island_x = cf_x - 1.9
     draw.box("TopMetal1", island_x - 0.82, tab_y - 0.82, cf_x + 2.0, tab_y + 0.82)
     draw.via(5, island_x, tab_y)
-    draw.stack(island_x, tab_y, 2, 5)
-    draw.vline("Metal2", island_x, y_fb, tab_y)
-    draw.hline("Metal2", island_x, fb_head[0], y_fb)
+    draw.stack(island_x, tab_y, 3, 5)
+    draw.stack(fb_head[0], fb_head[1], 1, 3)
+    draw.vline("Metal3", island_x, fb_head[1], tab_y)
+    draw.hline("Metal3", fb_head[0], island_x, fb_head[1])
+    draw.label("Metal3", fb_head[0], fb_head[1] + 1.0, "fb")
+    draw.vline("Metal3", fb_head[0], fb_head[1], fb_head[1] + 1.2)
 
     # vref_tia
     x_vref = pair.gates[4][0] + 0.5
     draw.stack(x_vref, y_vref, 1, 3)
-    trunk("vref_tia", x_vref, line_y["vref_tia"], y_vref)
-    line_start["vref_tia"] = x_vref
+    ports["vref_tia"] = (x_vref, y_vref)
 
     # tail current source
     kind, w, l, ng = TIA["mtail"]
     y_ptap = y_vref + 0.13 + 0.7
     y = y_ptap + 0.3 + 0.6
-    probe = kit.cell(kind, w=w, l=l, ng=ng)
-    tail_width = probe.bounding_box()[1][0]
+    tail_width = width_of(kind, w, l, ng)
     tail = Mos(kit, draw, kind, w, l, ng, snap(x_tia - tail_width / 2), y)
     strips = ["vss" if index % 2 == 0 else "tail" for index in range(ng + 1)]
     for index, net in enumerate(strips):
@@ -357,11 +338,10 @@ def build(out):
     for x in (x_tia - 12.0, x_tia + 12.4):
         draw.via(2, x, tia_pair_levels["tail"])
         draw.via(2, x, y + 1.0)
-        trunk("tail", x, tia_pair_levels["tail"], y + 1.0)
+        trunk(x, tia_pair_levels["tail"], y + 1.0)
     x_nb = tail.gates[1][0] + 0.5
     draw.stack(x_nb, y_nb, 1, 3)
-    trunk("nb_tia", x_nb, line_y["nb_tia"], y_nb)
-    line_start["nb_tia"] = x_nb
+    ports["nb_tia"] = (x_nb, y_nb)
     # left and right ends of the TIA substrate ties
     y_ptap2 = y_nb + 0.13 + 0.7
     tie_left, tie_right = min(dummies[0].x0, tail.x0) - 1.5, max(dummies[1].x1, tail.x1) + 1.5
@@ -375,8 +355,7 @@ def build(out):
     # NMOS mirror: dummy, out, diode, dummy
     kind, w, l, ng = TIA["mdiode"]
     y = y_ptap2 + 0.3 + 0.9
-    probe = kit.cell(kind, w=2 * w, l=l, ng=2)
-    mirror_width = probe.bounding_box()[1][0]
+    mirror_width = width_of(kind, 2 * w, l, 2)
     mirror = Mos(kit, draw, kind, 2 * w, l, 2, snap(x_tia - mirror_width / 2), y)
     mirror_dummies = [dummy(kit, draw, kind, w, l, mirror.x0 - GAP - (l + 0.68), y, y_ptap2),
                       dummy(kit, draw, kind, w, l, mirror.x1 + 0.15 + GAP, y, y_ptap2)]
@@ -392,26 +371,22 @@ def build(out):
     nwell_bottom = y_mirror + 0.13 + 0.9
     kind, w, l, ng = TIA["mcas1"]
     y = nwell_bottom + 0.31 + 0.9
-    probe = kit.cell(kind, w=w, l=l, ng=ng)
-    cas_width = probe.bounding_box()[1][0] - 0.31
+    cas_width = width_of(kind, w, l, ng) - 0.31
     cas1 = Mos(kit, draw, kind, w, l, ng, snap(x_tia - GAP / 2 - cas_width), y)
     cas2 = Mos(kit, draw, kind, w, l, ng, snap(x_tia + GAP / 2), y)
     x_pc = cas1.x0 - 1.6
     y_pc = cas1.gate_bar(range(ng), "bottom", reach=[x_pc])
     cas2.gate_bar(range(ng), "bottom", reach=[cas1.gates[-1][0]])
-    cas_levels = {"fold1": y + 0.5, "tia_out": y + 1.5}
-    cas1.tracks({"fold1": [x_fold1], "tia_out": [x_out]}, cas_levels, ["fold1", "tia_out"] * 2)
-    cas2.tracks({"fold2": [x_fold2], "mirror": [x_mirror]}, {"fold2": y + 0.5, "mirror": y + 1.5}, ["fold2", "mirror"] * 2)
+    y_cas_out = y + 1.5
+    cas1.tracks({"fold1": [x_fold1], "tia_out": [x_out]}, {"fold1": y + 0.5, "tia_out": y_cas_out}, ["fold1", "tia_out"] * 2)
+    cas2.tracks({"fold2": [x_fold2], "mirror": [x_mirror]}, {"fold2": y + 0.5, "mirror": y_cas_out}, ["fold2", "mirror"] * 2)
     draw.stack(x_pc, y_pc, 1, 3)
-    trunk("pc_tia", x_pc, line_y["pc_tia"], y_pc)
-    line_start["pc_tia"] = x_pc
-    for x, y_track in ((x_out, y + 1.5), (x_mirror, y + 1.5)):
-        draw.via(2, x, y_track)
+    ports["pc_tia"] = (x_pc, y_pc)
+    for x in (x_out, x_mirror):
+        draw.via(2, x, y_cas_out)
     draw.via(2, x_out, y_out_track)
-    trunk("tia_out", x_out, line_y["tia_out"], y + 1.5)
-    draw.via(3, x_out, line_y["tia_out"])
-    line_start["tia_out"] = x_out
-    trunk("mirror", x_mirror, y_mirror, y + 1.5)
+    trunk(x_out, y_out_track, y_cas_out)
+    trunk(x_mirror, y_mirror, y_cas_out)
     draw.via(2, x_fold1, y + 0.5)
     draw.via(2, x_fold2, y + 0.5)
 
@@ -420,13 +395,11 @@ def build(out):
     finger = w / ng
     y = cas1.y1 + 0.18 + 0.3 + 0.72
     strips, fingers = interleave("ABBAABBA", {"A": "fold1", "B": "fold2", "shared": "vdd"})
-    probe = kit.cell(kind, w=2 * w, l=l, ng=2 * ng)
-    src_width = probe.bounding_box()[1][0] - 0.31
+    src_width = width_of(kind, 2 * w, l, 2 * ng) - 0.31
     src = Mos(kit, draw, kind, 2 * w, l, 2 * ng, snap(x_tia - src_width / 2), y)
     y_ntap = y + finger + 0.9
     src_dummies = [dummy(kit, draw, kind, finger, l, src.x0 - GAP - (l + 0.68), y, y_ntap),
                    dummy(kit, draw, kind, finger, l, src.x1 + 0.15 + GAP, y, y_ntap)]
-    x_pb = x_tia + 7.0
     y_pb = src.gate_bar(range(2 * ng), "bottom")
     for index, net in enumerate(strips):
         if net == "vdd":
@@ -436,39 +409,33 @@ def build(out):
     for x, net in ((x_fold1, "fold1"), (x_fold2, "fold2")):
         draw.via(2, x, src_levels[net])
         draw.via(2, x, tia_pair_levels[net])
-        trunk(net, x, tia_pair_levels[net], src_levels[net])
-    draw.stack(x_pb, y_pb, 1, 3)
-    trunk("pb_tia", x_pb, line_y["pb_tia"], y_pb)
-    line_start["pb_tia"] = x_pb
+        trunk(x, tia_pair_levels[net], src_levels[net])
     ntap_x0, ntap_x1 = src_dummies[0].x0 - 0.3, src_dummies[1].x1 + 0.3
     draw.tap(ntap_x0, ntap_x1, y_ntap, well=True)
-    draw.box("NWell", ntap_x0 - 0.6, nwell_bottom, ntap_x1 + 0.6, y_ntap + 0.9)
-    x_vdd = ntap_x1 - 1.0
-    draw.stack(x_vdd, y_ntap, 1, 3)
-    trunk("vdd", x_vdd, line_y["vdd"], y_ntap)
-    line_start["vdd"] = x_vdd
+    nwell_top = y_ntap + 0.9
+    draw.box("NWell", ntap_x0 - 0.6, nwell_bottom, ntap_x1 + 0.6, nwell_top)
     draw.label("Metal1", ntap_x0 + 2.0, y_ntap, "vdd")
     tia_right = max(ntap_x1 + 0.6, tie_right + 0.3)
 
-    # post-amplifier, its widest row (the tail) clear of the TIA's ties
-    kind, w, l, ng = PA["mtail"]
-    probe = kit.cell(kind, w=w, l=l, ng=ng)
-    x_pa = tia_right + probe.bounding_box()[1][0] / 2 + 3.5
+    # post-amplifier above the TIA, on its own substrate spine
+    pa_spine = nwell_top + 1.4
+    pa_base = pa_spine + 0.3
+    x_pa = x_tia
 
     # tail current source
-    y = base + 0.9
-    pa_tail = Mos(kit, draw, kind, w, l, ng, snap(x_pa - probe.bounding_box()[1][0] / 2), y)
+    kind, w, l, ng = PA["mtail"]
+    y = pa_base + 0.9
+    pa_tail = Mos(kit, draw, kind, w, l, ng, snap(x_pa - width_of(kind, w, l, ng) / 2), y)
     strips = ["vss" if index % 2 == 0 else "tail" for index in range(ng + 1)]
     for index, net in enumerate(strips):
         if net == "vss":
-            pa_tail.strip_to(index, y_spine)
+            pa_tail.strip_to(index, pa_spine)
     y_nb_pa = pa_tail.gate_bar(range(ng), "top")
     pa_tail.tracks({}, {"tail": y + 1.0}, strips)
     pa_tail_track = y + 1.0
     x_nbpa = pa_tail.gates[0][0] + 0.5
     draw.stack(x_nbpa, y_nb_pa, 1, 3)
-    trunk("nb_pa", x_nbpa, line_y["nb_pa"], y_nb_pa)
-    line_start["nb_pa"] = x_nbpa
+    ports["nb_pa"] = (x_nbpa, y_nb_pa)
 
     # input pair ABBA with cascodes at both ends
     y_ptap_pa = y_nb_pa + 0.13 + 0.7
@@ -476,14 +443,12 @@ def build(out):
     finger = w / ng
     y = y_ptap_pa + 0.3 + 1.05
     strips, fingers = interleave("ABBA", {"A": "drain1", "B": "drain2", "shared": "tail"})
-    probe = kit.cell(kind, w=2 * w, l=l, ng=2 * ng)
-    pair_width = probe.bounding_box()[1][0]
+    pair_width = width_of(kind, 2 * w, l, 2 * ng)
     pa_pair = Mos(kit, draw, kind, 2 * w, l, 2 * ng, snap(x_pa - pair_width / 2), y)
     pa_dummies = [dummy(kit, draw, kind, finger, l, pa_pair.x0 - GAP - (l + 0.68), y, y_ptap_pa),
                   dummy(kit, draw, kind, finger, l, pa_pair.x1 + 0.15 + GAP, y, y_ptap_pa)]
     kind_c, w_c, l_c, ng_c = PA["mc1"]
-    probe = kit.cell(kind_c, w=w_c, l=l_c, ng=ng_c)
-    casc_width = probe.bounding_box()[1][0]
+    casc_width = width_of(kind_c, w_c, l_c, ng_c)
     mc1 = Mos(kit, draw, kind_c, w_c, l_c, ng_c, snap(pa_dummies[0].x0 - GAP - casc_width), y)
     mc2 = Mos(kit, draw, kind_c, w_c, l_c, ng_c, snap(pa_dummies[1].x1 + 0.15 + GAP), y)
     y_tin = pa_pair.gate_bar([i for i, f in enumerate(fingers) if f == "A"], "bottom")
@@ -499,17 +464,20 @@ def build(out):
     for x in (x_pa - 3.0, x_pa + 3.0):
         draw.via(2, x, pa_levels["tail"])
         draw.via(2, x, pa_tail_track)
-        trunk("tail_pa", x, pa_tail_track, pa_levels["tail"])
-    # tia_out into the pair's bottom bar
+        trunk(x, pa_tail_track, pa_levels["tail"])
     x_tin = pa_pair.gates[0][0] + 0.5
-    draw.stack(x_tin, y_tin, 1, 3)
-    trunk("tia_out", x_tin, line_y["tia_out"], y_tin)
-    draw.via(3, x_tin, line_y["tia_out"])
+    draw.stack(x_tin, y_tin, 1, 4)
+
+    # tia_out climbs on Metal4 from the cascode to the post-amplifier's bottom bar
+    draw.via(3, x_out, y_cas_out)
+    draw.vline("Metal4", x_out, y_cas_out, y_tin)
+    draw.hline("Metal4", x_tin, x_out, y_tin)
+    draw.label("Metal4", x_out, (y_cas_out + y_tin) / 2, "tia_out")
+
     # vref_pa and nc_pa
     x_vrefpa = pa_pair.gates[3][0] + 0.5
     draw.stack(x_vrefpa, y_vref_pa, 1, 3)
-    trunk("vref_pa", x_vrefpa, line_y["vref_pa"], y_vref_pa)
-    line_start["vref_pa"] = x_vrefpa
+    ports["vref_pa"] = (x_vrefpa, y_vref_pa)
     y_nc = y_nc1 + 0.75
     for device in (mc1, mc2):
         x = device.gates[0][0] + 0.25
@@ -518,22 +486,20 @@ def build(out):
     x_nc = mc2.x1 + 1.2
     draw.hline("Metal2", mc1.gates[0][0] + 0.25, x_nc, y_nc)
     draw.via(2, x_nc, y_nc)
-    trunk("nc_pa", x_nc, line_y["nc_pa"], y_nc)
-    line_start["nc_pa"] = x_nc
+    ports["nc_pa"] = (x_nc, y_nc)
     pa_left, pa_right = min(mc1.x0, pa_tail.x0) - 1.5, max(mc2.x1, pa_tail.x1, x_nc) + 1.5
     draw.tap(pa_left - 0.3, pa_right + 0.3, y_ptap_pa)
     for x in (pa_left, pa_right):
-        draw.box("Activ", x - 0.3, y_spine, x + 0.3, y_ptap_pa)
-        draw.box("Metal1", x - 0.3, y_spine, x + 0.3, y_ptap_pa)
-        draw.box("pSD", x - 0.4, y_spine, x + 0.4, y_ptap_pa)
+        draw.box("Activ", x - 0.3, pa_spine, x + 0.3, y_ptap_pa)
+        draw.box("Metal1", x - 0.3, pa_spine, x + 0.3, y_ptap_pa)
+        draw.box("pSD", x - 0.4, pa_spine, x + 0.4, y_ptap_pa)
 
     # diode loads, ABBA single fingers with dummies
     pa_nwell_bottom = y_nc + 0.3 + 1.2
     kind, w, l, ng = PA["mload1"]
     finger = w / ng
     y = pa_nwell_bottom + 0.31 + 0.9
-    probe = kit.cell(kind, w=finger, l=l, ng=1)
-    unit_width = probe.bounding_box()[1][0] - 0.31
+    unit_width = width_of(kind, finger, l, 1) - 0.31
     pitch = unit_width + GAP
     order = ["dummy", "outn", "outp", "outp", "outn", "dummy"]
     x = x_pa - (len(order) * pitch - GAP) / 2
@@ -562,11 +528,9 @@ def build(out):
     kind, w, l, ng = PA["mbleed1"]
     finger = w / ng
     y = y_mid_ntap + 0.3 + 0.6 + 0.72
-    probe = kit.cell(kind, w=2 * w, l=l, ng=2 * ng)
-    bleed_width = probe.bounding_box()[1][0] - 0.31
+    bleed_width = width_of(kind, 2 * w, l, 2 * ng) - 0.31
     kind_b, w_b, l_b, ng_b = PA["mbias"]
-    probe = kit.cell(kind_b, w=w_b, l=l_b, ng=ng_b)
-    bias_width = probe.bounding_box()[1][0] - 0.31
+    bias_width = width_of(kind_b, w_b, l_b, ng_b) - 0.31
     row = bleed_width + GAP + bias_width
     bleed = Mos(kit, draw, kind, 2 * w, l, 2 * ng, snap(x_pa - row / 2), y)
     bias = Mos(kit, draw, kind_b, w_b, l_b, ng_b, snap(bleed.x1 + 0.15 + GAP), y)
@@ -584,12 +548,11 @@ def build(out):
     for net, x_trunk in (("outn", x_outn), ("outp", x_outp)):
         draw.via(2, x_trunk, bleed_levels[net])
         draw.via(2, x_trunk, y_out_pa)
-        trunk(net, x_trunk, y_out_pa, bleed_levels[net])
+        trunk(x_trunk, y_out_pa, bleed_levels[net])
         draw.label("Metal3", x_trunk, (y_out_pa + bleed_levels[net]) / 2, net)
     x_pbpa = bleed.gates[0][0] + 0.5
     draw.stack(x_pbpa, y_pb_pa, 1, 3)
-    trunk("pb_pa", x_pbpa, line_y["pb_pa"], y_pb_pa)
-    line_start["pb_pa"] = x_pbpa
+    ports["pb_pa"] = (x_pbpa, y_pb_pa)
     ntap_x0, ntap_x1 = min(bleed.x0, loads[0].x0) - 0.3, max(bias.x1, loads[-1].x1) + 1.5
     draw.tap(ntap_x0, ntap_x1, y_top_ntap, well=True)
     draw.tap(ntap_x1 - 0.6, ntap_x1, y_mid_ntap, well=True)
@@ -600,70 +563,95 @@ def build(out):
     draw.box("NWell", ntap_x0 - 0.6, pa_nwell_bottom, ntap_x1 + 0.6, y_top_ntap + 0.9)
     x_vddpa = ntap_x1 - 0.3
     draw.stack(x_vddpa, y_top_ntap, 1, 3)
-    trunk("vdd_pa", x_vddpa, line_y["vdd_pa"], y_top_ntap)
-    line_start["vdd_pa"] = x_vddpa
-    pa_right = max(pa_right, ntap_x1 + 0.6)
+    ports["vdd_pa"] = (x_vddpa, y_top_ntap)
 
-    # bypass and load capacitors in columns right of the post-amplifier
-    line_end = {}
+    # both spines, joined on Metal1 up the right edge
+    x_link = max(tia_right, pa_right) + 1.3
+    draw.tap(0.5, x_link + 0.3, y_spine)
+    draw.tap(pa_left - 0.3, x_link + 0.3, pa_spine)
+    draw.box("Metal1", x_link - 0.3, y_spine, x_link + 0.3, pa_spine)
+    draw.label("Metal1", 2.0, y_spine, "vss")
 
-    def reach(net, x):
-        line_end[net] = max(line_end.get(net, x), x)
-
-    def riser(net, x, y):
-        """Metal3 from the net's supply (the substrate spine for vss, else its line) up to a plate at y."""
-        if net == "vss":
-            draw.stack(x, y_spine, 1, 3)
-            draw.vline("Metal3", x, y_spine, y)
-        else:
-            draw.via(3, x, line_y[net])
-            draw.vline("Metal3", x, line_y[net], y)
-            reach(net, x)
-        draw.stack(x, y, 3, 5)
-
-    x = pa_right + 2.5
-    for column in CAP_COLUMNS:
-        cells = [kit.cell("cmim", w=CAPS[name][2], l=CAPS[name][3]) for name in column]
-        width = max(cell.bounding_box()[1][0] - cell.bounding_box()[0][0] for cell in cells)
-        left_gap, plate = x, x + CAP_GAP / 2
-        right_gap = plate + width + CAP_GAP / 2
-        y = y_caps
-        for position, (name, cell) in enumerate(zip(column, cells)):
-            top_net, bottom_net = CAPS[name][:2]
-            (cx0, cy0), (cx1, cy1) = cell.bounding_box()
-            top.add(gdstk.Reference(cell, (snap(plate - cx0), snap(y - cy0))))
-            if position == 0:
-                # lower cap: top plate to an island in the left gap, right on its line
-                y_tab = line_y[top_net]
-                draw.box("TopMetal1", left_gap - 0.82, y_tab - 0.82, plate + 2.0, y_tab + 0.82)
-                draw.via(5, left_gap, y_tab)
-                draw.via(4, left_gap, y_tab)
-                reach(top_net, left_gap)
-                if bottom_net == "vss":
-                    riser("vss", plate + cx1 - cx0 - 1.2, y + 1.0)
-                else:
-                    for step in range(3):
-                        draw.via(4, plate + 1.0 + step * 0.8, line_y[bottom_net])
-                    reach(bottom_net, plate + 2.6)
+    # bypass and load capacitors over the devices
+    def wire(layer, points):
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            if abs(y0 - y1) < 1e-6:
+                draw.hline(layer, x0, x1, y0)
             else:
-                # upper cap: island in the right gap, Metal3 down to its line
-                y_tab = y + (cy1 - cy0) / 2
-                draw.box("TopMetal1", plate + cx1 - cx0 - 2.0, y_tab - 0.82, right_gap + 0.82, y_tab + 0.82)
-                draw.via(5, right_gap, y_tab)
-                draw.stack(right_gap, y_tab, 3, 5)
-                draw.vline("Metal3", right_gap, line_y[top_net], y_tab)
-                draw.via(3, right_gap, line_y[top_net])
-                reach(top_net, right_gap)
-                # The via to an upper plate sits above every line, whose pads it would touch.
-                riser(bottom_net, plate + 1.2, max(y + 1.0, line_y[lines[-1]] + 1.0))
-            y += cy1 - cy0 + 1.0
-        x = right_gap
-    for net in lines:
-        x0 = line_start.get(net)
-        draw.hline("Metal4", x0, line_end[net], line_y[net])
-        draw.via(3, x0, line_y[net])
-    for net in ("vref_tia", "nb_tia", "pb_tia", "pc_tia", "vref_pa", "nb_pa", "nc_pa", "pb_pa", "tia_out"):
-        draw.label("Metal4", line_start[net] + 1.5, line_y[net], net)
+                draw.vline(layer, x0, y0, y1)
+
+    def capacitor(name, x0, y0, island):
+        """A MIM whose Metal5 plate has its lower left at (x0, y0), its top plate tabbed out to a
+        Metal4 pad at island, which lies outside the plate."""
+        w, l = CAPS[name][2:]
+        cell = kit.cell("cmim", w=w, l=l)
+        (cx0, cy0), (cx1, cy1) = cell.bounding_box()
+        top.add(gdstk.Reference(cell, (snap(x0 - cx0), snap(y0 - cy0))))
+        size = cx1 - cx0
+        x, y = island
+        if x < x0:
+            draw.box("TopMetal1", x - 0.82, y - 0.82, x0 + 2.0, y + 0.82)
+        elif x > x0 + size:
+            draw.box("TopMetal1", x0 + size - 2.0, y - 0.82, x + 0.82, y + 0.82)
+        elif y < y0:
+            draw.box("TopMetal1", x - 0.82, y - 0.82, x + 0.82, y0 + 2.0)
+        else:
+            draw.box("TopMetal1", x - 0.82, y0 + size - 2.0, x + 0.82, y + 0.82)
+        draw.via(5, x, y)
+        draw.via(4, x, y)
+        draw.label("Metal4", x, y, CAPS[name][0])
+
+    def tied(net, points):
+        """Metal4 from the net's port to its island."""
+        draw.via(3, *ports[net])
+        wire("Metal4", [ports[net]] + points)
+
+    size = {name: CAPS[name][2] + 1.2 for name in CAPS}
+
+    # left column: vss plates joined on Metal5, fed from the post-amplifier spine
+    column_x = snap(rf_right + 1.45)
+    island_x = column_x + 13.2 + 1.4
+    draw.tap(column_x, pa_left, pa_spine)
+    capacitor("cnb_tia", column_x, 9.8, (island_x, ports["nb_tia"][1]))
+    tied("nb_tia", [(island_x, ports["nb_tia"][1])])
+    capacitor("cpc_tia", column_x, 24.5, (island_x, 30.0))
+    tied("pc_tia", [(island_x + 1.8, ports["pc_tia"][1]), (island_x + 1.8, 30.0), (island_x, 30.0)])
+    capacitor("cnb_pa", column_x, 39.2, (island_x, 45.0))
+    tied("nb_pa", [(island_x + 3.3, ports["nb_pa"][1]), (island_x + 3.3, 45.0), (island_x, 45.0)])
+    capacitor("cnc_pa", island_x + 5.8, 39.2, (island_x + 5.8 + 13.2 + 1.4, 45.0))
+    tied("nc_pa", [(island_x + 5.8 + 13.2 + 1.4, ports["nc_pa"][1]), (island_x + 5.8 + 13.2 + 1.4, 45.0)])
+    draw.box("Metal5", column_x + 0.4, 9.8, column_x + 1.4, 52.4)
+    draw.box("Metal5", column_x + 13.0, 50.5, island_x + 6.0, 51.5)
+    draw.stack(column_x + 4.4, pa_spine, 1, 5)
+
+    # TIA middle
+    capacitor("cvref_tia", ports["vref_tia"][0] - 1.4 - size["cvref_tia"], 2.5, ports["vref_tia"])
+    draw.stack(ports["vref_tia"][0] - 6.8, y_ptap, 1, 5)
+    draw.stack(ports["vref_tia"][0], ports["vref_tia"][1], 3, 4)
+    x_pb_island = ports["vref_tia"][0] + 2.15
+    capacitor("cpb_tia", x_pb_island - 1.4 - size["cpb_tia"], 17.5, (x_pb_island, y_pb))
+    draw.stack(x_pb_island, y_pb, 1, 4)
+    draw.stack(x_pb_island - 12.0, y_ntap, 1, 5)
+    capacitor("cout", x_out + 1.4, 12.0, (x_out, 19.5))
+    draw.stack(x_out + 8.8, y_ptap2, 1, 5)
+
+    # supply bypass in the lower right corner, vdd from the TIA's well tie
+    x_supply = snap(x_link + 0.2 - size["csupply"])
+    capacitor("csupply", x_supply, 0.2, (x_supply - 1.4, y_ntap))
+    draw.stack(x_supply - 1.4, y_ntap, 1, 4)
+    draw.stack(x_supply + 10.0, y_ptap, 1, 5)
+
+    # post-amplifier lines
+    capacitor("cvref_pa", ports["vref_pa"][0] + 1.4, 33.5, ports["vref_pa"])
+    draw.stack(ports["vref_pa"][0], ports["vref_pa"][1], 3, 4)
+    draw.stack(ports["vref_pa"][0] + 5.0, y_ptap_pa, 1, 4)
+    draw.vline("Metal4", ports["vref_pa"][0] + 5.0, y_ptap_pa, 34.5)
+    draw.via(4, ports["vref_pa"][0] + 5.0, 34.5)
+    x_pbpa_plate = snap(x_link + 0.2 - size["cpb_pa"])
+    capacitor("cpb_pa", x_pbpa_plate, 37.4, (x_pbpa_plate - 1.4, ports["pb_pa"][1]))
+    tied("pb_pa", [(x_pbpa_plate - 1.4, ports["pb_pa"][1])])
+    tied("vdd_pa", [(x_pbpa_plate + 2.0, ports["vdd_pa"][1])])
+    draw.via(4, x_pbpa_plate + 2.0, ports["vdd_pa"][1])
 
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     library.write_gds(out)
