@@ -17,11 +17,11 @@ xmcas2 mirror pc fold2 vdd sg13_lv_pmos w=6u l=1u ng=3 as=1.74p ad=1.74p ps=13.7
 * NMOS mirror
 * Rail ripple reaches both folding branches as the same current through the
 * PMOS sources' drain capacitance, and only the mirror takes it out again, so
-* its pole sets the 10 MHz supply gain. Shorter than the Vref diode's L = 5 um
-* to move that pole up threefold, at the Vref diode's W/L so that its diode
-* still sits near Vref like the output.
-xmdiode mirror mirror vss vss sg13_lv_nmos w=0.3u l=2.8u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; Vref diode W/L, 1.5 uA
-xmout out mirror vss vss sg13_lv_nmos w=0.3u l=2.8u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; Vref diode W/L, 1.5 uA
+* its pole sets the 10 MHz supply gain. A short mirror moves that pole up, at
+* the cost of some offset. Its diode no longer sits exactly at Vref, but the
+* Vds difference to the output costs only about 0.05 mV of input offset.
+xmdiode mirror mirror vss vss sg13_lv_nmos w=0.3u l=1.8u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; fast pole, 1.5 uA
+xmout out mirror vss vss sg13_lv_nmos w=0.3u l=1.8u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; fast pole, 1.5 uA
 
 * feedback
 xrf fb in vss rhigh w=0.5u l=34.41u b=7 m=1 ; eight 34.4 um stripes, 610 squares in all, 0.9 MOhm

@@ -117,3 +117,27 @@ The cascodes take part of the room between the post-amplifier's outputs and its 
 At ss, 70 C, 1.08 V that room is about 0.38 V, and the pair and the cascode each need max(Vdsat, 4 UT) + 50 mV, about 0.18 V.
 With the cascode diode at L = 11 um the pair kept only 126 mV of Vds at fast, with L = 20 um the cascode was 32 mV short at ss, 70 C, 1.08 V, and with wider cascodes (W = 16 um) no diode length cleared both ends.
 L = 18 um splits the room, leaving the pair 1 mV at slow and the cascode 6 mV short at ss, 70 C, 1.08 V (headroom bench at 0 and 70 C, 1.08 and 1.32 V).
+
+Headroom bench on the extracted core
+------------------------------------
+
+The headroom bench read each device by its schematic name, and the extracted core names its devices by finger (``x16`` and so on), so every headroom run on the drawn core stopped with "no such device".
+The bench is now a command bench (``benches/headroom.py``).
+It walks the netlists that signoff hands over, from ``chain`` down, and reads every MOS device except diodes, shorted dummies and the comparator's rail-to-rail output stage, so a finger of the drawn core is held like any other device.
+
+Supply rejection lost on the drawn core
+---------------------------------------
+
+The first extracted core gave -24.9 dB at 10 MHz at fast, against -29.4 dB for the same circuit as a schematic.
+Removing wiring capacitors one net at a time from the extracted netlist pointed at the folding nodes.
+Their wires ran beside the folding sources' gate line (``pb_tia``, which follows the rail) and the vdd straps, with 3.8 fF and 2.2 fF on ``fold1`` and 2.9 fF and 1.8 fF on ``fold2``, and every femtofarad there adds ripple current that the mirror must take out again.
+Without those capacitors the same extracted netlist gave -27.6 dB.
+The layout now keeps the folding nodes away from vdd and ``pb_tia``, and the mirror was shortened once more (L = 1.8 um), which moves its pole up and gives about 3 dB more.
+
+Bandwidth against supply rejection
+----------------------------------
+
+The padding capacitor on ``tia_out`` (95 fF) was first meant to go once the core was extracted.
+On the extracted netlist, removing it and cutting C_F from 58 to 47 fF would raise the bandwidth at slow from 2.23 to 2.90 MHz and the phase margin at fast from 52 to 57 degrees, but the 10 MHz supply gain at fast would rise from -24.9 to -19.3 dB.
+The padding filters the ripple current that reaches ``tia_out`` at 10 MHz, where the TIA's loop gain is small, so a faster TIA passes more of it.
+We kept the padding and C_F as they were.

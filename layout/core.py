@@ -11,7 +11,7 @@ TIA = {
     "m1": ("nmos", 40, 2, 8), "m2": ("nmos", 40, 2, 8), "mtail": ("nmos", 24, 4, 12),
     "msrc1": ("pmos", 30, 4, 8), "msrc2": ("pmos", 30, 4, 8),
     "mcas1": ("pmos", 6, 1, 3), "mcas2": ("pmos", 6, 1, 3),
-    "mdiode": ("nmos", 0.3, 2.8, 1), "mout": ("nmos", 0.3, 2.8, 1),
+    "mdiode": ("nmos", 0.3, 1.8, 1), "mout": ("nmos", 0.3, 1.8, 1),
 }
 PA = {
     "m1": ("nmos", 16, 1, 4), "m2": ("nmos", 16, 1, 4), "mtail": ("nmos", 20, 4, 10),
@@ -87,6 +87,12 @@ class Kit:
         self.cells[name] = cell
         return cell
 
+    def replace(self, old, new):
+        """Swap a drawn PCell for an edited copy, so that no unused cell is left as a second top."""
+        self.library.remove(old)
+        self.library.add(new)
+        self.cells = {name: cell for name, cell in self.cells.items() if cell is not old}
+
 
 # drawing primitives
 
@@ -134,6 +140,14 @@ class Drawing:
         y0, y1 = sorted((y0, y1))
         self.box(layer, x - width / 2, y0 - width / 2, x + width / 2, y1 + width / 2)
 
+    def sheet(self, layer, boxes, holes=()):
+        """The union of boxes less the holes, each given as (x0, y0, x1, y1)."""
+        def rectangles(items):
+            return [gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1))) for x0, y0, x1, y1 in items]
+        number, datatype = LAYERS[layer]
+        for polygon in gdstk.boolean(rectangles(boxes), rectangles(holes), "not", layer=number, datatype=datatype):
+            self.cell.add(polygon)
+
     def label(self, layer, x, y, text):
         number = LAYERS[layer][0]
         self.cell.add(gdstk.rectangle((snap(x - 0.1), snap(y - 0.1)), (snap(x + 0.1), snap(y + 0.1)), number, 2))
@@ -157,7 +171,8 @@ class Mos:
     def __init__(self, kit, drawing, kind, w, l, ng, x, y):
         self.draw, self.l, self.finger = drawing, l, w / ng
         cell = kit.cell(kind, w=w, l=l, ng=ng)
-        drawing.cell.add(gdstk.Reference(cell, (snap(x), snap(y))))
+        self.kit, self.reference = kit, gdstk.Reference(cell, (snap(x), snap(y)))
+        drawing.cell.add(self.reference)
         strips, gates = set(), set()
         for polygon in cell.polygons:
             (x0, y0), (x1, y1) = polygon.bounding_box()
@@ -169,6 +184,28 @@ class Mos:
         assert len(self.strips) == ng + 1 and len(self.gates) == ng, (kind, w, l, ng)
         self.x0, self.y0 = x, y
         self.x1, self.y1 = self.strips[-1] + 0.15, y + self.finger
+
+    def short_strips(self, heights):
+        """Cut the strips in heights (strip index: height) down to the one contact nearest that
+        height, since a full strip couples to both neighbouring gates along the whole finger."""
+        old = self.reference.cell
+        cell = gdstk.Cell(old.name + "_short")
+        x, y = self.reference.origin
+        cut = {round(self.strips[index] - x, 3): height - y for index, height in heights.items()}
+        contacts = {}
+        for polygon in old.polygons:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            middle = round((x0 + x1) / 2, 3)
+            if middle in cut and polygon.layer == LAYERS["Cont"][0]:
+                contacts.setdefault(middle, []).append(((y0 + y1) / 2, polygon))
+            elif middle not in cut or polygon.layer != LAYERS["Metal1"][0]:
+                cell.add(polygon.copy())
+        for middle, found in contacts.items():
+            height, contact = min(found, key=lambda item: abs(item[0] - cut[middle]))
+            cell.add(contact.copy(), gdstk.rectangle((middle - 0.08, height - 0.13), (middle + 0.08, height + 0.13),
+                                                     *LAYERS["Metal1"]))
+        self.kit.replace(old, cell)
+        self.reference.cell = cell
 
     def gate_bar(self, fingers, side, reach=()):
         """Poly bar joining the given fingers above or below the Activ, contacted to a Metal1 bar.
@@ -404,15 +441,40 @@ def build(out):
     for index, net in enumerate(strips):
         if net == "vdd":
             src.strip_to(index, y_ntap)
+    nwell_top = y_ntap + 0.9
+
+    # fold tracks on Metal3 over a vss sheet
+    # The pb_tia gates, the vdd strips and the well all carry the supply ripple, and any
+    # capacitance from them to a folding node injects it. So the drains keep one contact
+    # each, the tracks cross on Metal3 above a Metal2 sheet on vss that spans the well,
+    # and both tracks run the full span so that the two nodes load alike.
     src_levels = {"fold1": y + 1.2, "fold2": y + 2.6}
-    src.tracks({}, src_levels, strips)
+    src.short_strips({index: src_levels[net] for index, net in enumerate(strips) if net in src_levels})
+    fold_taps = [(x, src_levels[net]) for x, net in zip(src.strips, strips) if net in src_levels]
+    fold_span = (fold_taps[0][0], fold_taps[-1][0])
+    for x, level in fold_taps:
+        draw.stack(x, level, 1, 3)
+    for level in src_levels.values():
+        draw.hline("Metal3", *fold_span, level)
+    shield = (y + 0.1, src.y1 - 0.1)
+    sheet_holes = list(fold_taps)
+    # the sheet's vias sit on the vdd strips, clear of every fold via
+    posts = [x for x, net in zip(src.strips, strips) if net == "vdd"]
+
+    # fold trunks, shielded below where they enter the well
     for x, net in ((x_fold1, "fold1"), (x_fold2, "fold2")):
-        draw.via(2, x, src_levels[net])
         draw.via(2, x, tia_pair_levels[net])
-        trunk(x, tia_pair_levels[net], src_levels[net])
+        trunk(x, tia_pair_levels[net], y + 0.45)
+        draw.via(3, x, y + 0.45)
+        draw.vline("Metal4", x, y + 0.45, src_levels[net])
+        draw.via(3, x, src_levels[net])
+        draw.box("Metal2", x - 0.8, y_ptap2, x + 0.8, cas1.y0 + 0.05)
+        draw.via(1, x, y_ptap2)
     ntap_x0, ntap_x1 = src_dummies[0].x0 - 0.3, src_dummies[1].x1 + 0.3
     draw.tap(ntap_x0, ntap_x1, y_ntap, well=True)
-    nwell_top = y_ntap + 0.9
+    sheet = (ntap_x0 - 0.6, nwell_bottom - 0.6, ntap_x1 + 0.6, nwell_top + 0.4)
+    notch = (cas1.x0 - 0.6, sheet[1], cas2.x1 + 0.6, y_cas_out + 0.45)
+    sheet_holes.append((x_pc, y_pc))
     draw.box("NWell", ntap_x0 - 0.6, nwell_bottom, ntap_x1 + 0.6, nwell_top)
     draw.label("Metal1", ntap_x0 + 2.0, y_ntap, "vdd")
     tia_right = max(ntap_x1 + 0.6, tie_right + 0.3)
@@ -640,6 +702,22 @@ def build(out):
     capacitor("csupply", x_supply, 0.2, (x_supply - 1.4, y_ntap))
     draw.stack(x_supply - 1.4, y_ntap, 1, 4)
     draw.stack(x_supply + 10.0, y_ptap, 1, 5)
+    for x in posts:
+        if x_supply + 2.0 < x < fold_span[1]:
+            draw.stack(x, shield[1] - 0.35, 2, 5)
+
+    # vss sheet under the fold tracks, and its cover on Metal4 below cpb_tia's vdd plate
+    def around(points):
+        return [(x - 0.55, y - 0.45, x + 0.55, y + 0.45) for x, y in points]
+
+    crossings = [(x_pb_island, y_pb), (x_pb_island - 12.0, y_ntap)]
+    draw.sheet("Metal2", [sheet], [notch] + around(sheet_holes + crossings + [(x_supply - 1.4, y_ntap)]))
+    cover = (x_pb_island - 4.4 - size["cpb_tia"], x_pb_island + 1.6)
+    draw.sheet("Metal4", [(cover[0], notch[3], cover[1], sheet[3])], around(crossings))
+    for x in posts:
+        if cover[0] + 0.5 < x < cover[1] - 0.5:
+            draw.stack(x, shield[0] + 0.35, 2, 4)
+            draw.stack(x, shield[1] - 0.35, 2, 4)
 
     # post-amplifier lines
     capacitor("cvref_pa", ports["vref_pa"][0] + 1.4, 33.5, ports["vref_pa"])
