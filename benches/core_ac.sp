@@ -1,5 +1,7 @@
 * core_ac: transimpedance of the TIA and post-amplifier alone, at the post-amplifier outputs
 .include benches/photodiode.sp
+.include circuits/bias.sp
+.include circuits/follower.sp
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 5
