@@ -59,13 +59,13 @@ R_F (0.9 MOhm of rhigh) with C_F (58 fF) in parallel runs from ``fb`` to ``in``.
 In darkness R_F holds ``in`` and the output at Vref.
 
 Folding keeps the pair's drains near vdd, so the pair and the tail have several hundred millivolts of room at every corner, and the output sits at Vref on a ground-referenced NMOS mirror.
-The input pair is 40 um by 2 um a side, so its offset stays near 0.6 mV and the thresholds keep their room under mismatch at fast.
+The input pair is 40 um by 2 um a side, so the pair's own offset stays near 0.6 mV and, with the mirror, the TIA's near 1 mV, which keeps the thresholds' room under mismatch at fast.
 
 Rail ripple reaches the TIA in two ways, and both are taken out at their cause.
 The cascode line ``pc_tia`` is filtered to vss (1.6 MOhm and 2 pF, about 50 kHz), so above that corner the cascode gates and the folding nodes stand still against ground, and the pair's gate-drain capacitance couples nothing into ``in`` or ``vref_tia``.
 The PMOS sources then see the whole ripple across their drain capacitance and inject the same current into both branches, which only the NMOS mirror can take out again.
-The mirror (W = 0.3 um, L = 2.8 um) is kept short, so its pole lies well above 10 MHz.
-Its W/L equals the Vref diode's, so the mirror diode still sits near Vref like the output.
+The mirror (W = 0.3 um, L = 1.8 um) is kept short, so its pole lies well above 10 MHz.
+Its diode then sits a little below Vref, and the Vds difference to the output costs about 0.05 mV of offset.
 
 Bias and Vref
 ~~~~~~~~~~~~~
@@ -110,7 +110,9 @@ The budgets are hand calculations made for the plan. The figures measured on the
 Headroom
    Every tail, sink, current source and cascode keeps max(Vdsat, 4 UT) + 50 mV at the slow corner (ss, 1.08 V, 0 C) and at the fast corner (ff, 1.32 V, 70 C), where thresholds are lowest and cascodes are shortest of room.
    The headroom bench reads every such device from a dark transient at all three corners, and at 0 and 70 C with 1.08 and 1.32 V at each process corner.
-   The post-amplifier is the tightest stack: between its outputs (vdd_pa less a load's Vsg) and its tail (Vref less the pair's Vgs) there are about 0.38 V when slow and hot at 1.08 V, and its pair and cascode need 0.36 V of that.
+   The post-amplifier is the tightest stack.
+   Between its outputs (vdd_pa less a load's Vsg) and its tail (Vref less the pair's Vgs) there are about 0.38 V when slow and hot at 1.08 V, and its pair and cascode need 0.36 V of that.
+   The headroom bench also reads the linear chain at 25 nA of light, where the post-amplifier's cascode on the falling output is squeezed further.
 
 Loop and bandwidth
    Above 70 kHz the photodiode grounds the far end of R_F, so R_F loads the TIA output.
@@ -136,7 +138,7 @@ Supply rejection
 
 Start-up and link timing
    At power-up the rising Vref charges the photodiode through R_F, which the chain reads as light.
-   With filter corners of 40 to 50 kHz the follower outputs settle within 1 mV by about 30 us at slow.
+   With filter corners of 40 to 50 kHz the follower outputs settle within 1 mV by about 30 to 38 us at slow.
    In the link, wake rises between 0.2 us before and 0.9 us after the end of the code's last bit.
 
 Verification
@@ -156,9 +158,14 @@ psr       vdd to the differential follower outputs, whole and one block at a tim
 link      whole chain and correlator in d_cosim, 24 bits, 24 us dark, ripple    bit_errors, wake_us, dark_toggles
 supply    dark transient at 1.2 V                                               idd_ua
 powerup   10 us supply ramp in darkness                                         ready_us
-headroom  operating points from a dark transient                                vds_margin_mv
+headroom  every MOS device, dark and at 25 nA (command bench)                    vds_margin_mv, vds_margin_lit_mv
 ========= ===================================================================== ===================================
 
 The threshold and psr rows also run 30 mismatch samples at each corner, and the headroom and psr rows run at 0 and 70 C with 1.08 and 1.32 V at each corner.
-``make crossings`` runs each block's shortest bench once at seven crossings of process, supply, temperature and passives, outside CI.
-The Python model, the correlator's own testbench and OpenROAD flow, and the planted faults follow.
+The crossing of ss transistors with bcs passives at 0 C and 1.08 V is a fourth corner of the sign-off, because an own row misses there.
+``make crossings`` runs each block's shortest benches once at all seven crossings, outside CI.
+
+The core is drawn by ``layout/core.py`` from the kit's PCells (91.6 um by 54.6 um).
+``signoff/core.toml`` (kind analog) judges its DRC, LVS and extraction, an own row on the core with its bias (``core_ac``), our own measurement of LU.b and the wide-metal spacing rules (``layout/kit_rules.py``), and the kit's KLayout LVS deck (``layout/klayout_lvs.py``).
+Every row of ``signoff/wakerx.toml`` simulates the extracted core with the other blocks as schematics.
+The Python model, the correlator's own testbench and OpenROAD flow, and the remaining planted faults follow.

@@ -141,3 +141,12 @@ The padding capacitor on ``tia_out`` (95 fF) was first meant to go once the core
 On the extracted netlist, removing it and cutting C_F from 58 to 47 fF would raise the bandwidth at slow from 2.23 to 2.90 MHz and the phase margin at fast from 52 to 57 degrees, but the 10 MHz supply gain at fast would rise from -24.9 to -19.3 dB.
 The padding filters the ripple current that reaches ``tia_out`` at 10 MHz, where the TIA's loop gain is small, so a faster TIA passes more of it.
 We kept the padding and C_F as they were.
+
+Supply rejection under mismatch
+-------------------------------
+
+With 30 mismatch samples the 10 MHz supply gain spreads by about 1 dB (sigma), and its mean plus 3 sigma misses our own -26 dB target at ss with bcs passives (-25.4 dB) and at ff, 0 C, 1.08 V (-25.8 dB), on the extracted core.
+The specification's row is -20 dB, so these are misses of the 6 dB margin we aim for, not of the row.
+Mismatch of the TIA's NMOS mirror turns the folding sources' common-mode ripple current into a signal current at ``tia_out``, so a faster, smaller mirror helps the nominal figure and hurts the spread.
+We tried a mirror of L = 2.8 um (-23.8 dB at tt, before the folding nodes were shielded), 1.8 um (-26.8 dB at tt and -25.4 dB at ss with bcs passives) and 1.5 um (-24.8 dB at ss with bcs passives), and PMOS cascode wells tied to their sources, which made the 1 MHz figure 2 dB worse at slow on the schematic.
+The 1 MHz figure spreads more (sigma about 3 dB), and its mean plus 3 sigma comes within 0.1 dB of -20 dB at slow, so it is the weakest margin the receiver has.
