@@ -1,5 +1,6 @@
 """Check that a GDS cell is the circuit of a netlist: same cell name, every port labelled in its top cell."""
 
+import os
 import re
 from pathlib import Path
 
@@ -57,3 +58,15 @@ def check(gds, top, netlist):
     if missing:
         raise PortError(f"{gds} cell {top} has no label for port {', '.join(missing)} of {netlist}")
     return ports
+
+
+def add_option(parser):
+    parser.add_argument("--cell-netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="netlist whose subcircuit of the top cell's name must have every port labelled "
+                             "in the GDS (default: $SIGNOFF_NETLIST, set by signoff)")
+
+
+def check_option(options):
+    """Under signoff the GDS must be the layout of the circuit it simulates."""
+    if options.cell_netlist:
+        check(options.gds, options.top, options.cell_netlist)

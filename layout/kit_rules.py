@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -320,17 +319,12 @@ def main(argv):
     parser = argparse.ArgumentParser(description="Measure LU.b and the wide-line spacing rules on a GDS.")
     parser.add_argument("gds", help="GDS file")
     parser.add_argument("top", nargs="?", help="top cell (default: the file's single top cell)")
-    parser.add_argument("--cell-netlist", default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="netlist whose subcircuit of the top cell's name must have every port labelled "
-                             "in the GDS (default: $SIGNOFF_NETLIST, set by signoff)")
+    cell_ports.add_option(parser)
     options = parser.parse_args(argv)
-
-    # Under signoff the GDS must be the layout of the circuit it simulates.
-    if options.cell_netlist:
-        try:
-            cell_ports.check(options.gds, options.top, options.cell_netlist)
-        except cell_ports.PortError as error:
-            sys.exit(f"{Path(__file__).stem}: {error}")
+    try:
+        cell_ports.check_option(options)
+    except cell_ports.PortError as error:
+        sys.exit(f"{Path(__file__).stem}: {error}")
 
     try:
         figures, remarks, problems = measure(options.gds, options.top)

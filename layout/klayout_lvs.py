@@ -311,17 +311,12 @@ def main(argv):
     parser.add_argument("netlist", help="SPICE file with the cell's .subckt")
     parser.add_argument("--top", help="top cell (default: the GDS's single top cell)")
     parser.add_argument("--run-dir", help="run folder (default: $SIGNOFF_DIR, else a new temporary folder)")
-    parser.add_argument("--cell-netlist", default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="netlist whose subcircuit of the top cell's name must have every port labelled "
-                             "in the GDS (default: $SIGNOFF_NETLIST, set by signoff)")
+    cell_ports.add_option(parser)
     options = parser.parse_args(argv)
-
-    # Under signoff the GDS must be the layout of the circuit it simulates.
-    if options.cell_netlist:
-        try:
-            cell_ports.check(options.gds, options.top, options.cell_netlist)
-        except cell_ports.PortError as error:
-            sys.exit(f"{Path(__file__).stem}: {error}")
+    try:
+        cell_ports.check_option(options)
+    except cell_ports.PortError as error:
+        sys.exit(f"{Path(__file__).stem}: {error}")
 
     folder = options.run_dir or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="klayout_lvs_")
     try:

@@ -1,9 +1,7 @@
-import functools
 import math
 import os
 import random
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -18,20 +16,8 @@ SCRIPT = ROOT / "layout" / "kit_rules.py"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
-@functools.lru_cache(maxsize=None)
-def kit_python():
-    """The first interpreter here that imports klayout.db; the test venv need not."""
-    for candidate in (sys.executable, os.environ.get("PYTHON_EXE"), shutil.which("python3")):
-        if candidate and subprocess.run([candidate, "-c", "import klayout.db"], capture_output=True).returncode == 0:
-            return candidate
-    return None
-
-
 def run(path, *arguments):
-    python = kit_python()
-    if python is None:
-        pytest.fail("no Python with the klayout module")
-    return subprocess.run([python, str(SCRIPT), str(path), *arguments], capture_output=True, text=True)
+    return subprocess.run([sys.executable, str(SCRIPT), str(path), *arguments], capture_output=True, text=True)
 
 
 def figures(result):

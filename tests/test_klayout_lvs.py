@@ -1,8 +1,6 @@
-import functools
 import os
 import random
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -108,19 +106,8 @@ def test_netlist_refuses_what_the_deck_cannot_take(tmp_path, line, message):
 
 # the script around the deck
 
-@functools.lru_cache(maxsize=None)
-def kit_python():
-    for candidate in (sys.executable, os.environ.get("PYTHON_EXE"), shutil.which("python3")):
-        if candidate and subprocess.run([candidate, "-c", "import klayout.db"], capture_output=True).returncode == 0:
-            return candidate
-    return None
-
-
 def run(*arguments, **environment):
-    python = kit_python()
-    if python is None:
-        pytest.fail("no Python with the klayout module")
-    return subprocess.run([python, str(SCRIPT), *map(str, arguments)], capture_output=True, text=True,
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], capture_output=True, text=True,
                           env={**os.environ, **environment})
 
 
@@ -149,7 +136,7 @@ def test_missing_kit_fails(tmp_path):
 def test_deck_counts_the_swapped_nmos(tmp_path):
     # One deck run of a few seconds on the PCell layout, with drain and gate swapped in the netlist.
     gds = tmp_path / "lvs_cell.gds"
-    drawn = subprocess.run([kit_python(), str(CASES / "lvs_layout.py"), str(gds)], capture_output=True, text=True)
+    drawn = subprocess.run([sys.executable, str(CASES / "lvs_layout.py"), str(gds)], capture_output=True, text=True)
     assert drawn.returncode == 0, drawn.stderr
     result = run(gds, CASES / "lvs_cell_wrong.sp", "--run-dir", tmp_path / "run")
     assert result.returncode == 0, result.stderr
