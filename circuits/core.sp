@@ -26,8 +26,9 @@ xcvref_pa vref_pa vss cap_cmim w=6u l=6u ; 55 fF, part of the Vref filter
 xcsupply vdd vss cap_cmim w=30u l=30u ; 1.35 pF
 
 * output load
-* C_F was set with 200 fF on tia_out. The post-amplifier gate and wiring give
-* about half of that, and this capacitor adds the rest.
+* C_F was set with 200 fF on tia_out, about half of it from this capacitor.
+* It also filters the ripple current that reaches tia_out at 10 MHz, so it
+* stays although a smaller C_F without it would give more bandwidth.
 xcout tia_out vss cap_cmim w=8u l=8u ; 95 fF
 
 .ends core

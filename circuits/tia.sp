@@ -2,7 +2,7 @@
 .subckt tia vdd vss in vref out fb nb pb pc
 
 * input pair
-xm1 fold1 in tail vss sg13_lv_nmos w=40u l=2u ng=8 as=11.6p ad=11.6p ps=84.64u pd=84.64u ; gm/ID 25, 145 uS sets GBW, 80 um2 keeps the offset under 0.7 mV
+xm1 fold1 in tail vss sg13_lv_nmos w=40u l=2u ng=8 as=11.6p ad=11.6p ps=84.64u pd=84.64u ; gm/ID 25, 145 uS sets GBW, 80 um2 for about 0.6 mV of pair offset
 xm2 fold2 vref tail vss sg13_lv_nmos w=40u l=2u ng=8 as=11.6p ad=11.6p ps=84.64u pd=84.64u ; gm/ID 25, matched to xm1
 xmtail tail nb vss vss sg13_lv_nmos w=24u l=4u ng=12 as=6.96p ad=6.96p ps=54.96u pd=54.96u ; 12x unit, 12 uA for pair gm
 
@@ -25,5 +25,5 @@ xmout out mirror vss vss sg13_lv_nmos w=0.3u l=1.8u ng=1 as=0.087p ad=0.087p ps=
 
 * feedback
 xrf fb in vss rhigh w=0.5u l=34.41u b=7 m=1 ; eight 34.4 um stripes, 610 squares in all, 0.9 MOhm
-xcf fb in cap_cmim w=6.2u l=6.2u ; 58 fF C_F, 58 deg margin at tt, 52 at fast
+xcf fb in cap_cmim w=6.2u l=6.2u ; 58 fF C_F, 60 deg margin at tt and 53 at fast on the extracted core
 .ends tia
