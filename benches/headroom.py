@@ -19,8 +19,9 @@ GUARD = 0.05
 # switched there, so its devices are read in the dark run only.
 LIT = 25e-9
 
-# The comparator's second stage, inverter and hysteresis switches sit at a rail
-# in either output state, so they are not held to saturation.
+# The comparator's mirror output device, second stage, inverter and hysteresis
+# switches swing to a rail in either output state, so they are not held to
+# saturation.
 AT_A_RAIL = {"xcmp.xload_mirror", "xcmp.xgain", "xcmp.xgain_load", "xcmp.xinv_n", "xcmp.xinv_p",
              "xcmp.xswitch_low", "xcmp.xswitch_high"}
 

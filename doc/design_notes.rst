@@ -4,6 +4,7 @@ Design notes
 Failures met while building the first transistor-level receiver, with their cause and fix.
 Figures are from the schematic, from ``signoff sim signoff/wakerx.toml BENCH --corner CORNER``, unless a note names a block-level run.
 Block-level runs are scratch decks of one block at one corner that were run while the blocks were sized, and they are not kept in the project.
+From the drawn core on, figures are from the extracted core with ``signoff sim`` or ``signoff run``. Where a note removes or resizes parts "on the extracted netlist", the run was a scratch copy of a signoff run folder with its netlist edited and run again in ngspice, and it is not kept either.
 
 Telescopic TIA had no room for its cascodes
 -------------------------------------------
@@ -131,14 +132,14 @@ Supply rejection lost on the drawn core
 The first extracted core gave -24.9 dB at 10 MHz at fast, against -29.4 dB for the same circuit as a schematic.
 Removing wiring capacitors one net at a time from the extracted netlist pointed at the folding nodes.
 Their wires ran beside the folding sources' gate line (``pb_tia``, which follows the rail) and the vdd straps, with 3.8 fF and 2.2 fF on ``fold1`` and 2.9 fF and 1.8 fF on ``fold2``, and every femtofarad there adds ripple current that the mirror must take out again.
-Without those capacitors the same extracted netlist gave -27.6 dB.
+Without those capacitors the same extracted netlist gave -27.6 dB (a scratch copy, as above).
 The layout now keeps the folding nodes away from vdd and ``pb_tia``, and the mirror was shortened once more (L = 1.8 um), which moves its pole up and gives about 3 dB more.
 
 Bandwidth against supply rejection
 ----------------------------------
 
 The padding capacitor on ``tia_out`` (95 fF) was first meant to go once the core was extracted.
-On the extracted netlist, removing it and cutting C_F from 58 to 47 fF would raise the bandwidth at slow from 2.23 to 2.90 MHz and the phase margin at fast from 52 to 57 degrees, but the 10 MHz supply gain at fast would rise from -24.9 to -19.3 dB.
+On a scratch copy of the extracted netlist, removing it and cutting C_F from 58 to 47 fF would raise the bandwidth at slow from 2.23 to 2.90 MHz and the phase margin at fast from 52 to 57 degrees, but the 10 MHz supply gain at fast would rise from -24.9 to -19.3 dB.
 The padding filters the ripple current that reaches ``tia_out`` at 10 MHz, where the TIA's loop gain is small, so a faster TIA passes more of it.
 We kept the padding and C_F as they were.
 

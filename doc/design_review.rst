@@ -161,7 +161,7 @@ The first transistor-level receiver was run as CI runs it, its netlists and wave
      - The 10 MHz supply gain passed only because the post-amplifier's path (-18.7 dB alone at fast, through its pair's gate-drain capacitance into ``tia_out``) and the TIA's path cancelled. Mismatch at ff, 0 C, 1.08 V gave -20.8 dB.
      - high
      - NMOS cascodes on the post-amplifier pair with a ground-referenced line ``nc_pa``. The post-amplifier and comparator make their PMOS lines in local diodes fed by current sinks, so each block has its own path. The tuned split of the ``pc_tia`` bypass is gone: the line is filtered to ground, and the TIA mirror is short (L = 1.8 um) to cancel the common-mode current at 10 MHz. The layout keeps the folding nodes away from vdd and ``pb_tia``.
-     - psr bench splits the rail by block: at fast the TIA gives -29.3 dB, the post-amplifier -42 dB, the comparator -56 dB and the followers -62 dB at 10 MHz. psr_10mhz on the extracted core -29.2 to -29.3 dB at every corner (9 dB inside the row), own rows at the supply and temperature ends (worst -28.8 dB) and at mean plus 3 sigma of mismatch (-26.8, -26.2 and -26.9 dB at tt, slow and fast against our -26 dB target, missed at ss with bcs passives with -25.4 dB and at ff, 0 C, 1.08 V with -25.8 dB, both listed in ``signoff/pending``). The -30 dB stretch rows are missed by 0.7 to 1.4 dB.
+     - psr bench splits the rail by block: at fast the TIA gives -29.3 dB, the post-amplifier -42 dB, the comparator -56 dB and the followers -62 dB at 10 MHz. psr_10mhz on the extracted core -29.2 to -29.3 dB at every corner (9 dB inside the row), own rows at the supply and temperature ends (worst -28.8 dB) and at mean plus 3 sigma of mismatch (-26.8, -26.2 and -26.9 dB at tt, slow and fast against our -26 dB target, missed at ss with bcs passives with -25.4 dB and at ff, 0 C, 1.08 V with -25.8 dB, both listed in ``signoff/pending``). The -30 dB stretch rows are missed by 0.7 to 1.4 dB at tt, slow and fast, and by 3.1 dB at 1 MHz with ss transistors and bcs passives.
    * - R2
      - The comparator's input pair had -16.8 mV of headroom at ss, 70 C, 1.08 V.
      - high
@@ -226,7 +226,7 @@ The revised plan (Architecture, with the cascoded post-amplifier, the current-fe
      - The sign-off's CPU time was estimated at 150 to 240 core-minutes, near the 30-minute aim.
      - medium
      - The psr mismatch rows run at the three corners only, and the supply and temperature ends without mismatch.
-     - ``signoff run signoff/wakerx.toml`` takes 3 minutes on 8 cores (20 core-minutes).
+     - ``signoff run signoff/wakerx.toml`` with four corners takes 3.7 minutes on 8 cores (28 core-minutes), and ``.ci/run`` on a fresh clone 4.8 minutes.
    * - 25
      - The Vref filters settle in about 38 us at slow, not 30 us, and the shortened mirror adds about 0.4 mV to the TIA's offset.
      - low

@@ -51,7 +51,7 @@ Noise is a .noise estimate.
 
 The link figures come from the whole transistor circuit and the correlator in ngspice's d_cosim, under 50 mV peak-to-peak 10 MHz supply ripple.
 The sign-off also runs every row at a fourth corner, ss transistors with bcs passives at 0 C and 1.08 V, where every row of the specification is met, and the own headroom and supply rows at 0 and 70 C with 1.08 and 1.32 V.
-The -30 dB stretch rows of supply rejection are missed by 0.7 to 1.4 dB on the extracted core.
+The -30 dB stretch rows of supply rejection are missed on the extracted core, by 0.7 to 1.4 dB at tt, slow and fast and by 3.1 dB at 1 MHz at the fourth corner.
 The other crossings of process, supply, temperature and passives are run by `make crossings` and recorded in the Crossings document.
 
 The core's own configuration, `signoff/core.toml`, has zero DRC errors and an LVS match, and its own row gives 127.5, 130.3 and 123.7 dBOhm at the post-amplifier outputs (tt, slow, fast, extracted core).
