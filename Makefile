@@ -5,7 +5,7 @@ VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid rtl gds plot signoff crossings test pytest pending clean
+.PHONY: all gmid rtl gds plot datasheet signoff crossings test pytest pending clean
 
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_low ss_cold_low_bcs ff_hot_high_wcs ss_cold_high tt_hot_low
 CROSSING_BENCHES := headroom ac loop psr thresh powerup link
@@ -27,7 +27,7 @@ build/rtl/correlator.vvp: rtl/correlator.sv
 
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet pytest gdstk klayout
+	$(VENV)/bin/pip install --quiet pytest gdstk klayout numpy matplotlib
 
 # the drawn core, from the kit's PCells
 gds: build/gds/core.gds
@@ -38,6 +38,11 @@ build/gds/core.gds: layout/core.py circuits/core.sp circuits/tia.sp circuits/pos
 # layout picture for the docs, committed
 plot: build/gds/core.gds
 	$(VENV)/bin/python layout/plot_core.py build/gds/core.gds doc/core_layout.png
+
+# the datasheet's curves and table of rows, committed, from the last signoff run of wakerx
+datasheet: $(VENV)/bin/pytest
+	$(VENV)/bin/python doc/plots/plots.py build/signoff/wakerx doc/plots
+	$(VENV)/bin/python doc/plots/rows.py build/signoff/wakerx doc/rows.rst
 
 pytest: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests

@@ -17,6 +17,7 @@ cload out 0 10f
 ac dec 40 1k 100meg
 let zdiff = v(xdut.xchain.cmp_p) - v(xdut.xchain.cmp_n)
 let zdb = db(zdiff)
+wrdata ac.dat zdb
 meas ac z_10k find zdb at=10k
 let z_dbohm = z_10k
 let edge = z_dbohm - 3

@@ -60,8 +60,11 @@ def read_subcircuits(text):
     return circuits
 
 
-def devices(circuits, top, path="", nets=None):
-    """Every MOS below top as (path, model, drain, gate, source), nets named from top's caller."""
+def devices(circuits, top, path="", nets=None, keep=MOS):
+    """Every device of the models in keep below top, nets named from top's caller.
+
+    A MOS comes as (path, model, drain, gate, source), any other device as
+    (path, model, *terminals)."""
     if top not in circuits:
         raise HeadroomError(f"no subcircuit {top}")
     ports, instances = circuits[top]
@@ -69,13 +72,15 @@ def devices(circuits, top, path="", nets=None):
     found = []
     for instance, connections, model in instances:
         local = [mapping.get(net, f"{path}{net}") for net in connections]
-        if model in MOS:
+        if model in MOS and model in keep:
             if len(local) != 4:
                 raise HeadroomError(f"{path}{instance} has {len(local)} terminals")
             found.append((f"{path}{instance}", model, *local[:3]))
+        elif model in keep:
+            found.append((f"{path}{instance}", model, *local))
         elif model in circuits:
-            found += devices(circuits, model, f"{path}{instance}.", local)
-        elif model not in PASSIVES:
+            found += devices(circuits, model, f"{path}{instance}.", local, keep)
+        elif model not in PASSIVES | MOS:
             raise HeadroomError(f"no subcircuit {model} for {path}{instance}")
     return found
 

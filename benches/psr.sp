@@ -21,6 +21,7 @@ cload out 0 10f
 * whole rail
 ac dec 40 100k 100meg
 let gdb = db(v(xdut.cmp_p) - v(xdut.cmp_n))
+wrdata psr.dat gdb
 meas ac at_psr1m find gdb at=1meg
 meas ac at_psr10m find gdb at=10meg
 let tia = db(v(tia_out))

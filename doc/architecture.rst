@@ -31,20 +31,20 @@ The TIA and the post-amplifier together form ``core``, the cell that is drawn by
 The post-amplifier has its own supply pin on ``core`` (``vdd_pa``), and the followers and the comparator have their own in ``chain``, the subcircuit of ``circuits/wakerx.sp`` that holds the whole analog chain.
 ``wakerx`` joins every supply and joins ``tia_out`` to ``fb``, and the loop and psr benches use ``chain`` with those joins opened.
 
-============ ================================================================================ ===========
-Cell         Ports                                                                            Current, tt
-============ ================================================================================ ===========
-bias         vdd vss iref vref_tia vref_pa nb_tia pb_tia pc_tia nb_pa pb_pa nc_pa nb_sf pb_cmp 1 + 6 uA
-tia          vdd vss in vref out fb nb pb pc                                                  15 uA
-postamp      vdd vss inp inn outp outn nb pb nc                                               10 uA
-core         vdd vdd_pa vss in vref_tia vref_pa tia_out fb outp outn nb_tia pb_tia pc_tia     25 uA
+============ ================================================================================== ===========
+Cell         Ports                                                                              Current, tt
+============ ================================================================================== ===========
+bias         vdd vss iref vref_tia vref_pa nb_tia pb_tia pc_tia nb_pa pb_pa nc_pa nb_sf pb_cmp  1 + 6 uA
+tia          vdd vss in vref out fb nb pb pc                                                    15 uA
+postamp      vdd vss inp inn outp outn nb pb nc                                                 10 uA
+core         vdd vdd_pa vss in vref_tia vref_pa tia_out fb outp outn nb_tia pb_tia pc_tia       25 uA
              nb_pa pb_pa nc_pa
-follower     vdd vss in out nb                                                                4 uA each
-comparator   vdd vss inp inn out pb                                                           8 uA
-chain        vdd vdd_pa vdd_sf vdd_cmp vss iref in out tia_out fb                             47 uA
-wakerx       vdd vss iref in out                                                              47 uA
-correlator   clk rst_n din code[15:0] wake                                                    logic
-============ ================================================================================ ===========
+follower     vdd vss in out nb                                                                  4 uA each
+comparator   vdd vss inp inn out pb                                                             8 uA
+chain        vdd vdd_pa vdd_sf vdd_cmp vss iref in out tia_out fb                               47 uA
+wakerx       vdd vss iref in out                                                                47 uA
+correlator   clk rst_n din code[15:0] wake                                                      logic
+============ ================================================================================== ===========
 
 The photodiode's anode is on vss and its cathode on ``in``, so Vref reverse-biases it and supply ripple has no path into it.
 
@@ -147,19 +147,22 @@ Verification
 ``signoff/wakerx.toml`` (kind models) includes the locked limits, lists the leaf cells bias, core, follower and comparator, and runs the benches below at tt, slow (ss, 1.08 V, 0 C, wcs passives) and fast (ff, 1.32 V, 70 C, bcs passives).
 Every bench takes the photodiode model, the 1 uA reference and the supply through 5 Ohm.
 
-========= ===================================================================== ===================================
-Bench     What it runs                                                          Figures
-========= ===================================================================== ===================================
-ac        photodiode current to the differential follower outputs               z_dbohm (10 kHz), bw_mhz, peak_db
-loop      Tian probe between tia_out and fb                                     pm_deg, ugf_mhz
-noise     .noise, input-referred, 1 kHz to 2 MHz                                inoise_na
-thresh    light ramp 0 to 60 nA and back, above the dark current                rise_na, fall_na, dark_offset_mv
-psr       vdd to the differential follower outputs, whole and one block at a time psr1m_db, psr10m_db, psr10m_BLOCK_db
-link      whole chain and correlator in d_cosim, 24 bits, 24 us dark, ripple    bit_errors, wake_us, dark_toggles
-supply    dark transient at 1.2 V                                               idd_ua
-powerup   10 us supply ramp in darkness                                         ready_us
-headroom  every MOS device, dark and at 25 nA (command bench)                    vds_margin_mv, vds_margin_lit_mv
-========= ===================================================================== ===================================
+========= ============================================================================= ===================================
+Bench     What it runs                                                                  Figures
+========= ============================================================================= ===================================
+ac        photodiode current to the differential follower outputs                       z_dbohm (10 kHz), bw_mhz, peak_db
+loop      Tian probe between tia_out and fb                                             pm_deg, ugf_mhz
+noise     .noise, input-referred, 1 kHz to 2 MHz                                        inoise_na
+thresh    light ramp 0 to 60 nA and back, above the dark current                        rise_na, fall_na, dark_offset_mv
+psr       vdd to the differential follower outputs, whole and one block at a time       psr1m_db, psr10m_db, psr10m_BLOCK_db
+link      whole chain and correlator in d_cosim, 24 bits, 24 us dark, ripple            bit_errors, wake_us, dark_toggles
+supply    dark transient at 1.2 V                                                       idd_ua
+powerup   10 us supply ramp in darkness                                                 ready_us
+headroom  every MOS device, dark and at 25 nA (command bench)                           vds_margin_mv, vds_margin_lit_mv
+model     block runs at the corner and at 70 C, the model's fit and long records        noise_error_pct, sens_na
+rtl       the correlator's self-checking testbench in Icarus (no corner)                mismatches, checks, unknowns
+flow      the correlator through ORFS on ihp-sg13g2, timed slow and fast                violations, setup_slack_ns, hold_slack_ns
+========= ============================================================================= ===================================
 
 The threshold and psr rows also run 30 mismatch samples at each corner, and the headroom and psr rows run at 0 and 70 C with 1.08 and 1.32 V at each corner.
 The crossing of ss transistors with bcs passives at 0 C and 1.08 V is a fourth corner of the sign-off, because an own row misses there.
@@ -168,4 +171,10 @@ The crossing of ss transistors with bcs passives at 0 C and 1.08 V is a fourth c
 The core is drawn by ``layout/core.py`` from the kit's PCells (91.6 um by 54.6 um).
 ``signoff/core.toml`` (kind analog) judges its DRC, LVS and extraction, an own row on the core with its bias (``core_ac``), our own measurement of LU.b and the wide-metal spacing rules (``layout/kit_rules.py``), and the kit's KLayout LVS deck (``layout/klayout_lvs.py``).
 Every row of ``signoff/wakerx.toml`` simulates the extracted core with the other blocks as schematics.
-The Python model, the correlator's own testbench and OpenROAD flow, and the remaining planted faults follow.
+The Python model (``model/``) runs its own block simulations through the netlists that signoff hands over, at the corner it is given and at 70 C.
+It fits the TIA's transimpedance and poles, the post-amplifier's pole, the input capacitance seen by the pair's gate, the reference filters' corners, each device group's drain noise and gm, and the comparator's trip points, and it reads the chain's large-signal curve from a DC sweep.
+From those it predicts the input-referred noise, which is held within 15 % of the transistors' .noise at tt, and it runs the chain as a linear filter, a static curve and an ideal comparator with hysteresis over records of 1e5 to 1e6 bits for the bit error rate and false wakes.
+
+The correlator has a self-checking testbench around its own reference model (``benches/rtl/``), and ``flow/run.py`` takes it through the kit's stock OpenROAD flow at 4 MHz and times the routed result at the slow and fast corners with a 5 % derate.
+
+Four faults are planted, each a patch in ``tests/faults/``: R_F drawn at a quarter of its length (fails the transimpedance row and moves the model's R_F), the comparator's threshold source at twice its width (fails the rising threshold), one missing via in the core (fails LVS in ``signoff/core.toml``), and the correlator's history fed from the first synchroniser flop (fails the logic testbench).

@@ -57,13 +57,13 @@ The thresholds are read on a slow light ramp, and the chain's delay makes them l
 At 2 nA/us, halving the rate moved the falling threshold at slow by 0.52 nA, so the bench now ramps at 1 nA/us.
 Halving that rate to 0.5 nA/us (a scratch copy of the bench, no mismatch) moves each threshold by less than 0.3 nA:
 
-======= ============== ============== ============ ============
-Corner  rise, 1 nA/us  rise, 0.5 nA/us fall, 1 nA/us fall, 0.5 nA/us
-======= ============== ============== ============ ============
-tt      24.77          24.56          16.75        16.97
-slow    22.57          22.29          15.58        15.84
-fast    26.97          26.82          17.29        17.47
-======= ============== ============== ============ ============
+======= ============== =============== ============== ===============
+Corner  rise, 1 nA/us  rise, 0.5 nA/us fall, 1 nA/us  fall, 0.5 nA/us
+======= ============== =============== ============== ===============
+tt      24.77          24.56           16.75          16.97
+slow    22.57          22.29           15.58          15.84
+fast    26.97          26.82           17.29          17.47
+======= ============== =============== ============== ===============
 
 Comparator input common mode at slow
 ------------------------------------
@@ -151,3 +151,31 @@ The specification's row is -20 dB, so these are misses of the 6 dB margin we aim
 Mismatch of the TIA's NMOS mirror turns the folding sources' common-mode ripple current into a signal current at ``tia_out``, so a faster, smaller mirror helps the nominal figure and hurts the spread.
 We tried a mirror of L = 2.8 um (-23.8 dB at tt, before the folding nodes were shielded), 1.8 um (-26.8 dB at tt and -25.4 dB at ss with bcs passives) and 1.5 um (-24.8 dB at ss with bcs passives), and PMOS cascode wells tied to their sources, which made the 1 MHz figure 2 dB worse at slow on the schematic.
 The 1 MHz figure spreads more (sigma about 3 dB), and its mean plus 3 sigma comes within 0.1 dB of -20 dB at slow, so it is the weakest margin the receiver has.
+
+Model noise read the reference twice
+------------------------------------
+
+The model's first noise took the .noise density at ``vref_tia`` as a voltage at the TIA pair's gate and read 71 % above the transistors at tt (``signoff sim signoff/wakerx.toml model --corner tt``).
+The bias noise upstream of the two Vref filters reaches the TIA's gate and the post-amplifier's reference alike, and the post-amplifier subtracts it, so below the filters' corners it cancels.
+The model now reads the noise at the bias node ``vref`` before the filters, fits each filter's corner from it, and refers it through the difference of the two paths.
+Each filter resistor's own 4kTR stays a term of its own.
+
+The model's first two-pole fit of the TIA, a plain linear fit of the response, gave 0.80 MOhm for a TIA that reads 0.90 MOhm at 10 kHz, because the fit weighs the high frequencies too much.
+The fit is now reweighted by its own last denominator until it settles, and it gives 0.895 MOhm and the TIA's response within 0.6 dB up to 10 MHz.
+
+Model noise and PSP's gate noise
+--------------------------------
+
+At tt the model reads 0.467 nA against 0.534 nA from the transistors' .noise, 12.6 % low (``signoff sim signoff/wakerx.toml model --corner tt``).
+Splitting the transistors' .noise by source (a scratch ngspice run of the noise bench's deck with a summary per device) shows that PSP's gate noise source (``igig``) of the TIA pair and folding sources carries 21.8 % of the noise power, and the model leaves it out.
+Without it the two agree within about 1 %.
+The model takes each device's noise as PSP's drain noise at the operating point (its ``sid`` and ``sfl``).
+A single pair finger biased by ideal sources in a scratch deck shows exactly ``sid`` at its drain, so the gate noise only appears with the device in the circuit, and we found no operating-point figure that predicts it.
+The error is inside the 15 % that the specification allows, but it has the least margin of the model's figures.
+
+Sensitivity below the rising threshold
+--------------------------------------
+
+The model gives 22.7 nA of sensitivity at a bit error rate of 1e-3 at tt, below the 24.3 nA rising threshold that it reads from the same runs.
+The model's comparator is ideal and instantaneous, and the chain's noise at its input reaches 1.1 nA rms up to the post-amplifier's pole (25 MHz), so a bit a little below the threshold still trips it on a noise peak and then holds it through the hysteresis.
+The real comparator is slower and would filter part of that noise, so its sensitivity should lie between the model's figure and the rising threshold.

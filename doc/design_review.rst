@@ -142,6 +142,7 @@ Review of the folded-cascode plan
      - ``make crossings`` on the extracted core: see R2 and the Crossings document.
 
 The last review also worked through, and found sound, the supply current, the transimpedance, the bandwidth at tt, the total noise, the TIA's headroom and start-up, the signal polarities, the Vref and later-stage supply paths, the correlator's bit alignment and the link's ripple margin.
+The correlator's bit alignment, tap order and early wake, which the reviews found sound by hand, are now also held by the correlator's self-checking testbench (logic_bench, logic_bench_length and logic_reset rows: 0 mismatches in 41747 cycles, 0 unknowns).
 
 Review of the first cut, measured
 ---------------------------------
@@ -226,7 +227,7 @@ The revised plan (Architecture, with the cascoded post-amplifier, the current-fe
      - The sign-off's CPU time was estimated at 150 to 240 core-minutes, near the 30-minute aim.
      - medium
      - The psr mismatch rows run at the three corners only, and the supply and temperature ends without mismatch.
-     - ``signoff run signoff/wakerx.toml`` with four corners takes 3.7 minutes on 8 cores (28 core-minutes), and ``.ci/run`` on a fresh clone 4.8 minutes.
+     - ``signoff run signoff/wakerx.toml`` with four corners takes 3.7 minutes on 8 cores (28 core-minutes), and ``.ci/run`` on a fresh clone 4.8 minutes. With the model, the correlator's testbench and its flow it takes 5.5 minutes (36 core-minutes).
    * - 25
      - The Vref filters settle in about 38 us at slow, not 30 us, and the shortened mirror adds about 0.4 mV to the TIA's offset.
      - low

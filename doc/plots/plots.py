@@ -1,0 +1,382 @@
+#!/usr/bin/env python3
+"""Datasheet curves from the folders that signoff run or signoff sim leaves."""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+from matplotlib.ticker import EngFormatter, NullFormatter  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+CORNERS = ["tt", "slow", "fast", "ss_cold_low_bcs"]
+SIZE = (6.4, 4.0)
+DPI = 100
+
+# limits and marks
+PSR_LIMIT_DB = -20
+RISE_LIMITS_NA = (12, 40)
+FALL_LIMIT_NA = 4
+BER_LEVEL = 1e-3
+STRETCH_NA = 30
+
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+SAMPLE = re.compile(r"^(.+)_sample_(\d+)$")
+
+BER_HEADER = ["peak_na", "bits", "errors", "ber"]
+FALSE_WAKE_HEADER = ["background_na", "bits", "seconds", "toggles", "wakes", "wakes_per_s"]
+NOISE_HEADER = ["frequency_hz", "model_a2_per_hz", "transistors_a2_per_hz"]
+
+
+class PlotError(Exception):
+    pass
+
+
+# readers
+
+def read_wrdata(path, names):
+    try:
+        columns = measure.read_wrdata(path, names)
+    except measure.MeasureError as error:
+        raise PlotError(str(error)) from None
+    columns = {name: np.array(values) for name, values in columns.items()}
+    if not all(np.isfinite(values).all() for values in columns.values()):
+        raise PlotError(f"{path}: a value is not finite")
+    if np.any(np.diff(columns["time"]) <= 0):
+        raise PlotError(f"{path}: the first column does not rise on every line")
+    return columns
+
+
+def read_log(path, names):
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    found = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name = match.group(1)
+        if name in found:
+            raise PlotError(f"{path}:{number}: {name} is printed twice")
+        try:
+            found[name] = float(match.group(2))
+        except ValueError:
+            raise PlotError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if not math.isfinite(found[name]):
+            raise PlotError(f"{path}:{number}: {name} is not finite")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise PlotError(f"{path} prints no {', '.join(missing)}")
+    return found
+
+
+def read_table(path, header):
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    lines = [(number, line.strip()) for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1)]
+    lines = [(number, line) for number, line in lines if line]
+    if not lines:
+        raise PlotError(f"{path} is empty")
+    if [field.strip() for field in lines[0][1].split(",")] != header:
+        raise PlotError(f"{path}:{lines[0][0]}: the header is not {','.join(header)}")
+    rows = []
+    for number, line in lines[1:]:
+        fields = line.split(",")
+        if len(fields) != len(header):
+            raise PlotError(f"{path}:{number}: expected {len(header)} fields, found {len(fields)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise PlotError(f"{path}:{number}: not a number in '{line}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise PlotError(f"{path}:{number}: a value is not finite")
+        rows.append(values)
+    if len(rows) < 2:
+        raise PlotError(f"{path} holds fewer than two points")
+    return {name: np.array([row[index] for row in rows]) for index, name in enumerate(header)}
+
+
+def counted(path, table, name):
+    values = table[name]
+    if np.any(values < 0) or np.any(values != np.round(values)):
+        raise PlotError(f"{path}: {name} is not a count on every line")
+
+
+def rates(path, count, total, stated, name):
+    """Count over total where the count is above zero, and the bound 1/total where it is zero."""
+    if np.any(total <= 0):
+        raise PlotError(f"{path}: a line has no {name} to count over")
+    rate = count / total
+    if np.any(np.abs(stated - rate) > 0.01 * rate + 1e-15):
+        raise PlotError(f"{path}: a stated rate differs from its counts")
+    seen = count > 0
+    return np.where(seen, rate, 1 / total), seen
+
+
+def frequency_records(run, bench, file, name):
+    records = {}
+    for corner in CORNERS:
+        record = read_wrdata(run / "spec" / bench / corner / file, [name])
+        records[corner] = (record["time"], record[name])
+    return records
+
+
+def threshold_samples(run):
+    folder = run / "spec" / "thresh"
+    if not folder.is_dir():
+        raise PlotError(f"{folder} is missing")
+    numbers = {}
+    for entry in folder.iterdir():
+        match = SAMPLE.match(entry.name)
+        if match and entry.is_dir():
+            numbers.setdefault(match.group(1), []).append(int(match.group(2)))
+    if not numbers:
+        raise PlotError(f"{folder} holds no mismatch sample")
+
+    corners = [corner for corner in CORNERS if corner in numbers] + sorted(set(numbers) - set(CORNERS))
+    samples = {}
+    for corner in corners:
+        count = len(numbers[corner])
+        if sorted(numbers[corner]) != list(range(1, count + 1)):
+            raise PlotError(f"{folder}: the samples at {corner} are not numbered 1 to {count}")
+        figures = [read_log(folder / f"{corner}_sample_{number}" / "run.log", ["rise_na", "fall_na"])
+                   for number in range(1, count + 1)]
+        samples[corner] = (np.array([figure["rise_na"] for figure in figures]),
+                           np.array([figure["fall_na"] for figure in figures]))
+    return samples
+
+
+# drawing
+
+def figure(caption, rows=1):
+    fig, axes = plt.subplots(rows, 1, figsize=SIZE, dpi=DPI, sharex=True, squeeze=False)
+    fig.text(0.01, 0.01, caption, fontsize=7, color="0.3", ha="left", va="bottom")
+    return fig, [row[0] for row in axes]
+
+
+def finish(fig, axes):
+    for ax in axes:
+        ax.grid(True, which="major", color="0.85", linewidth=0.6)
+        ax.tick_params(labelsize=8)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    return fig
+
+
+def log_axis(ax, values):
+    """Log scale over whole decades, so a narrow range still gets labelled ticks."""
+    bottom = math.floor(math.log10(values.min()))
+    top = max(math.ceil(math.log10(values.max())), bottom + 1)
+    ax.set_yscale("log")
+    ax.set_ylim(10 ** bottom, 10 ** top)
+    ax.yaxis.set_minor_formatter(NullFormatter())
+    ax.grid(True, which="minor", axis="y", color="0.94", linewidth=0.5)
+
+
+def frequency_axis(ax):
+    ax.set_xscale("log")
+    ax.xaxis.set_major_formatter(EngFormatter(unit="Hz"))
+    ax.set_xlabel("Frequency", fontsize=9)
+
+
+def transimpedance(run, source):
+    records = frequency_records(run, "ac", "ac.dat", "zdb")
+    fig, (ax,) = figure(f"Differential transimpedance at the follower outputs, extracted core, {source}")
+    for corner, (frequency, decibels) in records.items():
+        ax.plot(frequency, decibels, label=corner, linewidth=1.2)
+    frequency_axis(ax)
+    ax.set_ylabel("Transimpedance (dBOhm)", fontsize=9)
+    ax.legend(fontsize=8)
+    return finish(fig, [ax]), f"{len(records)} corners"
+
+
+def supply_rejection(run, source):
+    records = frequency_records(run, "psr", "psr.dat", "gdb")
+    fig, (ax,) = figure(f"Whole rail to differential follower output, extracted core, {source}")
+    for corner, (frequency, decibels) in records.items():
+        ax.plot(frequency, decibels, label=corner, linewidth=1.2)
+    ax.axhline(PSR_LIMIT_DB, color="tab:red", linestyle="--", linewidth=1, label=f"limit {PSR_LIMIT_DB} dB")
+    frequency_axis(ax)
+    ax.set_ylabel("Supply to output gain (dB)", fontsize=9)
+    ax.legend(fontsize=8)
+    return finish(fig, [ax]), f"{len(records)} corners"
+
+
+def threshold_spread(run, source):
+    samples = threshold_samples(run)
+    counts = {len(rise) for rise, _ in samples.values()}
+    described = f"{counts.pop()} mismatch samples per corner" if len(counts) == 1 else "mismatch samples"
+    fig, (ax,) = figure(f"Comparator thresholds referred to the light input, extracted core, {described}, {source}")
+
+    for position, (corner, (rise, fall)) in enumerate(samples.items()):
+        spread = np.linspace(-0.12, 0.12, len(rise))
+        ax.plot(position - 0.2 + spread, rise, "^", color="tab:blue", markersize=4,
+                label="rising" if position == 0 else None)
+        ax.plot(position + 0.2 + spread, fall, "v", color="tab:orange", markersize=4,
+                label="falling" if position == 0 else None)
+    for limit in RISE_LIMITS_NA:
+        ax.axhline(limit, color="tab:blue", linestyle="--", linewidth=1,
+                   label=f"rising limits {RISE_LIMITS_NA[0]} and {RISE_LIMITS_NA[1]} nA" if limit == RISE_LIMITS_NA[0] else None)
+    ax.axhline(FALL_LIMIT_NA, color="tab:orange", linestyle=":", linewidth=1.2, label=f"falling limit {FALL_LIMIT_NA} nA")
+
+    ax.set_xticks(range(len(samples)), list(samples), fontsize=8)
+    ax.set_xlim(-0.6, len(samples) - 0.4)
+    ax.set_ylim(0, RISE_LIMITS_NA[1] * 1.15)
+    ax.set_ylabel("Threshold (nA)", fontsize=9)
+    ax.legend(fontsize=7, loc="upper left", ncol=2)
+    total = sum(len(rise) for rise, _ in samples.values())
+    return finish(fig, [ax]), f"{total} samples at {len(samples)} corners"
+
+
+def link(run, source):
+    path = run / "spec" / "link" / "tt" / "link.dat"
+    record = read_wrdata(path, ["out", "wake", "light", "half"])
+    end = measure.FIRST_BIT + len(measure.SEQUENCE) * measure.BIT
+    if record["time"][-1] < end + measure.DARK:
+        raise PlotError(f"{path}: the record ends at {record['time'][-1] * 1e6:.2f} us, before the dark time is over")
+
+    fig, axes = figure(f"Link at tt, 24 bits then {measure.DARK * 1e6:.0f} us dark, extracted core and correlator, {source}",
+                       rows=3)
+    time = record["time"] * 1e6
+    traces = [("light", "Light (nA)", "tab:orange"), ("out", "out (V)", "tab:blue"), ("wake", "wake (V)", "tab:green")]
+    for ax, (name, label, colour) in zip(axes, traces):
+        ax.plot(time, record[name], color=colour, linewidth=0.7)
+        ax.set_ylabel(label, fontsize=8)
+        ax.axvspan(end * 1e6, (end + measure.DARK) * 1e6, color="0.93", zorder=0)
+
+    # sent bits over the light trace
+    top = max(record["light"].max(), 1.0)
+    for bit in range(len(measure.SEQUENCE)):
+        middle = measure.FIRST_BIT + (bit + 0.5) * measure.BIT
+        level = int(measure.sample(list(record["time"]), list(record["light"]), middle) > 0.5 * top)
+        axes[0].text(middle * 1e6, top * 1.08, str(level), fontsize=6, ha="center", va="bottom")
+    axes[0].text((end + 0.5 * measure.DARK) * 1e6, top * 0.5, "dark", fontsize=8, ha="center", color="0.4")
+    axes[0].set_ylim(-0.1 * top, top * 1.45)
+    axes[-1].set_xlabel("Time (us)", fontsize=9)
+    axes[-1].set_xlim(0, time[-1])
+    return finish(fig, axes), f"{len(time)} points"
+
+
+def counts_and_bounds(ax, x, rate, seen, color, counted_label, bound_label):
+    """A rate curve: counted points filled, points with no event hollow at their bound."""
+    ax.plot(x, rate, color=color, linewidth=1, alpha=0.6)
+    if seen.any():
+        ax.plot(x[seen], rate[seen], "o", color=color, markersize=4, label=counted_label)
+    if not seen.all():
+        ax.plot(x[~seen], rate[~seen], "v", color=color, markerfacecolor="none", markersize=5, label=bound_label)
+
+
+def sensitivity(run, source):
+    path = run / "spec" / "model" / "tt" / "ber.csv"
+    table = read_table(path, BER_HEADER)
+    counted(path, table, "bits")
+    counted(path, table, "errors")
+    if np.any(table["errors"] > table["bits"]):
+        raise PlotError(f"{path}: more errors than bits on a line")
+    order = np.argsort(table["peak_na"])
+    rate, seen = rates(path, table["errors"][order], table["bits"][order], table["ber"][order], "bits")
+    peak = table["peak_na"][order]
+
+    fig, (ax,) = figure(f"Bit error rate against peak photocurrent, Python model at tt, {source}")
+    counts_and_bounds(ax, peak, rate, seen, "tab:blue", "errors counted", "no error, below 1/bits")
+    ax.axhline(BER_LEVEL, color="tab:red", linestyle="--", linewidth=1, label=f"BER 1e{round(math.log10(BER_LEVEL))}")
+    ax.axvline(STRETCH_NA, color="tab:purple", linestyle=":", linewidth=1.2, label=f"stretch {STRETCH_NA} nA")
+    log_axis(ax, np.append(rate, BER_LEVEL))
+    ax.set_xlabel("Peak photocurrent (nA)", fontsize=9)
+    ax.set_ylabel("Bit error rate", fontsize=9)
+    ax.legend(fontsize=7)
+    return finish(fig, [ax]), f"{len(peak)} points"
+
+
+def false_wake(run, source):
+    path = run / "spec" / "model" / "tt" / "false_wake.csv"
+    table = read_table(path, FALSE_WAKE_HEADER)
+    for name in ["bits", "toggles", "wakes"]:
+        counted(path, table, name)
+    order = np.argsort(table["background_na"])
+    rate, seen = rates(path, table["wakes"][order], table["seconds"][order], table["wakes_per_s"][order], "seconds")
+    background = table["background_na"][order]
+
+    toggles = table["toggles"][order]
+    toggle_rate = np.where(toggles > 0, toggles, 1) / table["seconds"][order]
+
+    fig, (ax,) = figure(f"False wakes and comparator edges under steady light, Python model at 70 C with 10 MHz ripple, {source}")
+    counts_and_bounds(ax, background, rate, seen, "tab:green", "wakes counted", "no wake, below 1/seconds")
+    counts_and_bounds(ax, background, toggle_rate, toggles > 0, "tab:orange", "comparator edges",
+                      "no edge, below 1/seconds")
+    log_axis(ax, np.concatenate([rate, toggle_rate]))
+    ax.set_xlabel("Background photocurrent (nA)", fontsize=9)
+    ax.set_ylabel("Events per second", fontsize=9)
+    ax.legend(fontsize=7)
+    return finish(fig, [ax]), f"{len(background)} points"
+
+
+def model_noise(run, source):
+    path = run / "spec" / "model" / "tt" / "noise.csv"
+    table = read_table(path, NOISE_HEADER)
+    frequency = table["frequency_hz"]
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise PlotError(f"{path}: the frequencies are not positive and rising")
+    if np.any(table["model_a2_per_hz"] <= 0) or np.any(table["transistors_a2_per_hz"] <= 0):
+        raise PlotError(f"{path}: a noise density is not above zero")
+
+    fig, (ax,) = figure(f"Input-referred current noise, Python model and transistor .noise at tt, {source}")
+    ax.plot(frequency, np.sqrt(table["transistors_a2_per_hz"]) * 1e12, color="tab:blue", linewidth=1.2,
+            label="transistors (.noise)")
+    ax.plot(frequency, np.sqrt(table["model_a2_per_hz"]) * 1e12, color="tab:orange", linestyle="--",
+            linewidth=1.2, label="model")
+    frequency_axis(ax)
+    log_axis(ax, np.sqrt(np.concatenate([table["model_a2_per_hz"], table["transistors_a2_per_hz"]])) * 1e12)
+    ax.set_ylabel(r"Noise (pA/$\sqrt{\mathrm{Hz}}$)", fontsize=9)
+    ax.legend(fontsize=8)
+    return finish(fig, [ax]), f"{len(frequency)} points"
+
+
+PLOTS = {
+    "transimpedance": transimpedance,
+    "supply_rejection": supply_rejection,
+    "threshold_spread": threshold_spread,
+    "link": link,
+    "sensitivity": sensitivity,
+    "false_wake": false_wake,
+    "model_noise": model_noise,
+}
+
+
+def main(argv):
+    if len(argv) < 3:
+        sys.exit(f"usage: plots.py RUN_FOLDER OUT_FOLDER [{' '.join(PLOTS)}]")
+    run, out = Path(argv[1]), Path(argv[2])
+    names = argv[3:] or list(PLOTS)
+    unknown = [name for name in names if name not in PLOTS]
+    if unknown:
+        sys.exit(f"plots.py: no plot named {', '.join(unknown)}")
+    if not (run / "spec").is_dir():
+        sys.exit(f"plots.py: {run / 'spec'} is missing")
+    source = "signoff sim" if ".sim." in run.resolve().name else "signoff run"
+
+    # Every input is read before any PNG is written, so a bad file leaves no half-updated set.
+    drawn = []
+    for name in names:
+        try:
+            drawn.append((name, *PLOTS[name](run, source)))
+        except PlotError as error:
+            sys.exit(f"plots.py {name}: {error}")
+
+    out.mkdir(parents=True, exist_ok=True)
+    for name, fig, what in drawn:
+        path = out / f"{name}.png"
+        fig.savefig(path, dpi=DPI)
+        plt.close(fig)
+        print(f"{path}: {what}, {path.stat().st_size // 1024} kB")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

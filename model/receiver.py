@@ -1,0 +1,282 @@
+"""Behavioural model of the receiver: transfer, noise, threshold and the link over long records."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+
+
+class ModelError(Exception):
+    pass
+
+
+# transfer functions
+
+def one_pole(frequency, gain, pole):
+    return gain / (1 + 1j * frequency / pole)
+
+
+def two_pole(frequency, gain, natural, quality):
+    s = 1j * frequency / natural
+    return gain / (1 + s / quality + s * s)
+
+
+def fit_one_pole(frequency, response):
+    """Gain and pole of h = gain / (1 + s/p), fitted linearly as h = gain - (s/p) h."""
+    scale = frequency[-1]
+    s = 1j * frequency / scale
+    weight = 1 / np.abs(response)
+    matrix = np.column_stack([np.ones_like(s), -s * response]) * weight[:, None]
+    target = response * weight
+    gain, first = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
+                                  np.concatenate([target.real, target.imag]), rcond=None)[0]
+    if first <= 0:
+        raise ModelError("one-pole fit gives no pole")
+    return gain, scale / first
+
+
+def fit_two_pole(frequency, response):
+    """Gain, natural frequency and Q of h = gain / (1 + a1 s + a2 s^2), fitted linearly, s in units of the top frequency."""
+    scale = frequency[-1]
+    s = 1j * frequency / scale
+    denominator = np.ones_like(s)
+
+    # reweighted by the last denominator (Sanathanan-Koerner), so the error is relative to the response
+    for _ in range(20):
+        weight = 1 / np.abs(response * denominator)
+        matrix = np.column_stack([np.ones_like(s), -s * response, -s * s * response]) * weight[:, None]
+        target = response * weight
+        gain, first, second = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
+                                              np.concatenate([target.real, target.imag]), rcond=None)[0]
+        denominator = 1 + first * s + second * s * s
+    if first <= 0 or second <= 0:
+        raise ModelError("two-pole fit gives no stable pair of poles")
+    return gain, scale / np.sqrt(second), np.sqrt(second) / first
+
+
+# noise
+
+def band_rms(frequency, density, low, high):
+    """Root of a one-sided density integrated from low to high, on a log grid through the given points."""
+    if low < frequency[0] or high > frequency[-1] or low >= high:
+        raise ModelError(f"band {low:g} to {high:g} Hz lies outside {frequency[0]:g} to {frequency[-1]:g} Hz")
+    grid = np.geomspace(low, high, 4001)
+    values = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density)))
+    return np.sqrt(np.trapezoid(values, grid))
+
+
+@dataclass
+class DeviceNoise:
+    """Drain current noise of a group of fingers, white plus flicker, and their transconductance."""
+    white: float
+    flicker: float
+    gm: float
+
+    def density(self, frequency):
+        return self.white + self.flicker / frequency
+
+
+@dataclass
+class NoiseModel:
+    """Input-referred current noise of the receiver.
+
+    The TIA's own devices act as a voltage e_n at the pair's gate, which the
+    input sees through G_e = 1/R_F + s C_in. The post-amplifier is referred at
+    tia_out and divided by the TIA's transimpedance Z_tia. Vref reaches both
+    the TIA's gate and the post-amplifier's reference through its own RC filter,
+    so the bias noise upstream of the filters largely cancels at low frequency,
+    while each filter resistor's 4kTR is its own.
+    """
+    kelvin: float
+    r_f: float
+    c_in: float
+    pair: DeviceNoise
+    sources: DeviceNoise
+    mirror: DeviceNoise
+    postamp: DeviceNoise
+    r_vref_tia: float
+    r_vref_pa: float
+    corner_tia: float
+    corner_pa: float
+    upstream_frequency: np.ndarray
+    upstream_density: np.ndarray
+    tia: tuple
+
+    def gate(self, frequency):
+        return 1 / self.r_f + 2j * np.pi * frequency * self.c_in
+
+    def terms(self, frequency):
+        gate = self.gate(frequency)
+        gate2 = np.abs(gate) ** 2
+        gm2 = self.pair.gm ** 2
+        tia = two_pole(frequency, *self.tia)
+        filter_tia = one_pole(frequency, 1, self.corner_tia)
+        filter_pa = one_pole(frequency, 1, self.corner_pa)
+        thermal = 4 * BOLTZMANN * self.kelvin
+        upstream = np.exp(np.interp(np.log(frequency), np.log(self.upstream_frequency), np.log(self.upstream_density)))
+        return {
+            "R_F": np.full_like(frequency, thermal / self.r_f),
+            "TIA pair": gate2 * self.pair.density(frequency) / gm2,
+            "folding sources": gate2 * self.sources.density(frequency) / gm2,
+            "NMOS mirror": gate2 * self.mirror.density(frequency) / gm2,
+            "vref_tia filter resistor": gate2 * thermal * self.r_vref_tia * np.abs(filter_tia) ** 2,
+            "vref_pa filter resistor": thermal * self.r_vref_pa * np.abs(filter_pa / tia) ** 2,
+            "bias reference": upstream * np.abs(filter_tia * gate - filter_pa / tia) ** 2,
+            "post-amplifier": self.postamp.density(frequency) / self.postamp.gm ** 2 / np.abs(tia) ** 2,
+        }
+
+    def density(self, frequency):
+        return sum(self.terms(frequency).values())
+
+
+def fit_corner(frequency, density, upstream, resistance, kelvin):
+    """Corner of the RC filter that takes upstream noise plus its resistor's 4kTR to density.
+
+    S(f) = (S_up(f) + 4kTR) / (1 + (f/corner)^2), searched on a log grid for the least log error."""
+    thermal = 4 * BOLTZMANN * kelvin * resistance
+    corners = np.geomspace(frequency[0], frequency[-1], 2000)
+    errors = [np.sum(np.log((upstream + thermal) / (1 + (frequency / corner) ** 2) / density) ** 2)
+              for corner in corners]
+    best = int(np.argmin(errors))
+    if best in (0, corners.size - 1):
+        raise ModelError("the reference filter's corner lies at the end of its search")
+    return corners[best]
+
+
+def shaped_noise(rng, count, rate, density):
+    """Gaussian samples whose one-sided density follows density(f), through the FFT."""
+    frequency = np.fft.rfftfreq(count, 1 / rate)
+    shape = np.sqrt(np.concatenate([[0.0], density(frequency[1:])]) * rate / 2)
+    return np.fft.irfft(np.fft.rfft(rng.standard_normal(count)) * shape, count)
+
+
+# threshold
+
+def crossing(x, y, level, rising=True, after=0):
+    """x where y first crosses level in the given direction at or after index after, by linear interpolation."""
+    above = y >= level if rising else y <= level
+    candidates = np.nonzero(above[after + 1:] & ~above[after:-1])[0]
+    if candidates.size == 0:
+        raise ModelError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
+    index = after + candidates[0]
+    fraction = (level - y[index]) / (y[index + 1] - y[index])
+    return x[index] + fraction * (x[index + 1] - x[index])
+
+
+def hysteresis(signal, rise, fall, state=False):
+    """Comparator output: set above rise, cleared below fall, held between. Returns the output and its last state."""
+    if fall > rise:
+        raise ModelError("falling trip point above the rising one")
+    high = signal > rise
+    low = signal < fall
+    index = np.where(high | low, np.arange(signal.size), -1)
+    last = np.maximum.accumulate(index)
+    output = np.where(last >= 0, high[np.maximum(last, 0)], state)
+    return output, bool(output[-1])
+
+
+# correlator
+
+def correlator_scores(samples, code):
+    """Matches of every fourth sample with the code at each clock; code[15] lines up with the oldest."""
+    history = np.concatenate([np.zeros(60, dtype=bool), samples])
+    score = np.zeros(samples.size, dtype=int)
+    for bit in range(16):
+        wanted = bool((code >> bit) & 1)
+        score += history[60 - 4 * bit: 60 - 4 * bit + samples.size] == wanted
+    return score
+
+
+def wake_events(samples, code):
+    """Clocks at which the score reaches 15 of 16 from below."""
+    hit = correlator_scores(samples, code) >= 15
+    return int(np.count_nonzero(hit[1:] & ~hit[:-1]) + hit[0])
+
+
+# the chain in time
+
+@dataclass
+class Chain:
+    """Linear dynamics of the whole chain, then its large-signal curve, then the comparator (a Wiener model)."""
+    tia: tuple
+    postamp_pole: float
+    curve_current: np.ndarray
+    curve_volts: np.ndarray
+    rise: float
+    fall: float
+    ripple: float
+    noise: object
+
+    def shape(self, frequency):
+        return two_pole(frequency, 1, *self.tia[1:]) * one_pole(frequency, 1, self.postamp_pole)
+
+    def volts(self, current):
+        slope_low = (self.curve_volts[1] - self.curve_volts[0]) / (self.curve_current[1] - self.curve_current[0])
+        slope_high = (self.curve_volts[-1] - self.curve_volts[-2]) / (self.curve_current[-1] - self.curve_current[-2])
+        result = np.interp(current, self.curve_current, self.curve_volts)
+        result = np.where(current < self.curve_current[0],
+                          self.curve_volts[0] + slope_low * (current - self.curve_current[0]), result)
+        return np.where(current > self.curve_current[-1],
+                        self.curve_volts[-1] + slope_high * (current - self.curve_current[-1]), result)
+
+
+SAMPLES_PER_BIT = 40
+BIT_RATE = 1e6
+CLOCK_SAMPLES = 10
+LEAD_BITS = 64
+
+
+def comparator_record(chain, light, rng, start=0, state=False):
+    """Comparator output for one stretch of light (A at SAMPLES_PER_BIT per bit) with noise and ripple.
+
+    The first LEAD_BITS of light only fill the filter and are dropped from the output."""
+    rate = SAMPLES_PER_BIT * BIT_RATE
+    count = light.size
+    current = light + shaped_noise(rng, count, rate, chain.noise.density)
+    frequency = np.fft.rfftfreq(count, 1 / rate)
+    filtered = np.fft.irfft(np.fft.rfft(current) * chain.shape(frequency), count)
+    lead = LEAD_BITS * SAMPLES_PER_BIT
+    time = (start + np.arange(count - lead)) / rate
+    # square ripple through 5 Ohm: its 10 MHz fundamental, 4/pi of the half swing, times the supply gain
+    volts = chain.volts(filtered[lead:]) + chain.ripple * np.sin(2 * np.pi * 10e6 * time)
+    return hysteresis(volts, chain.rise, chain.fall, state)
+
+
+def light_waveform(bits, peak, background=0.0):
+    """Light current for a bit sequence, one sample of each edge halfway (20 ns against 25 ns samples)."""
+    wave = np.repeat(bits.astype(float), SAMPLES_PER_BIT)
+    wave[1:] = np.where(wave[1:] != wave[:-1], 0.5 * (wave[1:] + wave[:-1]), wave[1:])
+    return background + peak * wave
+
+
+def bit_errors(chain, peak, bits, rng, chunk=100_000):
+    """Errors of the best of the four clock phases in a bit, over a random bit sequence."""
+    errors = np.zeros(SAMPLES_PER_BIT // CLOCK_SAMPLES, dtype=int)
+    state = False
+    previous = np.zeros(LEAD_BITS, dtype=bool)
+    for first in range(0, bits.size, chunk):
+        block = bits[first:first + chunk]
+        light = light_waveform(np.concatenate([previous, block]), peak)
+        output, state = comparator_record(chain, light, rng, first * SAMPLES_PER_BIT, state)
+        decided = output.reshape(block.size, SAMPLES_PER_BIT)[:, CLOCK_SAMPLES // 2::CLOCK_SAMPLES]
+        errors += np.count_nonzero(decided != block[:, None], axis=0)
+        previous = block[-LEAD_BITS:]
+    return int(errors.min())
+
+
+def dark_record(chain, background, bits, rng, code, chunk=100_000):
+    """Comparator toggles and correlator wakes over a steady light of background (A) lasting bits bit times."""
+    state = False
+    samples = []
+    toggles = 0
+    last = False
+    for first in range(0, bits, chunk):
+        size = min(chunk, bits - first)
+        light = np.full((size + LEAD_BITS) * SAMPLES_PER_BIT, background)
+        output, state = comparator_record(chain, light, rng, first * SAMPLES_PER_BIT, state)
+        toggles += int(np.count_nonzero(output[1:] != output[:-1]) + (output[0] != last))
+        last = state
+        samples.append(output[CLOCK_SAMPLES // 2::CLOCK_SAMPLES])
+    return toggles, wake_events(np.concatenate(samples), code)

@@ -1,0 +1,300 @@
+"""Block runs that give the model its parameters, and the reading of their results."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import headroom  # noqa: E402
+
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+# light ramp for the comparator's trip points, as in the thresh bench
+RAMP_NA = 50
+RAMP_US = 50
+
+
+class SimulationError(Exception):
+    pass
+
+
+def probed_chain(text):
+    """The chain as wakerx.sp has it, renamed chain_probe, with a 0 V source in series with the TIA's reference gate."""
+    match = re.search(r"^\.subckt chain\b.*?^\.ends chain\b", text, flags=re.M | re.S)
+    if not match:
+        raise SimulationError("circuits/wakerx.sp has no subcircuit chain")
+    lines = match.group(0).splitlines()
+    lines[0] = lines[0].replace(".subckt chain", ".subckt chain_probe", 1)
+    lines[-1] = ".ends chain_probe"
+    cores = [index for index, line in enumerate(lines) if line.split() and line.split()[0] == "xcore"]
+    if len(cores) != 1 or lines[cores[0]].split().count("vref_tia") != 1:
+        raise SimulationError("the chain has no single xcore on vref_tia")
+    words = lines[cores[0]].split()
+    words[words.index("vref_tia")] = "vref_gate"
+    lines[cores[0]] = " ".join(words)
+    lines.insert(-1, "vprobe vref_gate vref_tia dc 0 ac 0")
+    return "\n".join(lines) + "\n"
+
+
+def groups(found):
+    """The devices the model reads, by role, from the nets each one sits on."""
+    mos = [device for device in found if device[1] in (NMOS, PMOS)]
+    diodes = {drain for name, model, drain, gate, source in mos
+              if name.startswith("xcore.") and model == NMOS and drain == gate and drain != "vss"}
+    roles = {
+        "tia_pair_in": lambda m, d, g: m == NMOS and g == "in",
+        "tia_pair_ref": lambda m, d, g: m == NMOS and g == "vref_gate",
+        "tia_source": lambda m, d, g: m == PMOS and g == "pb_tia",
+        "tia_mirror": lambda m, d, g: m == NMOS and g in diodes,
+        "pa_pair_in": lambda m, d, g: m == NMOS and g == "tia_out",
+        "pa_pair_ref": lambda m, d, g: m == NMOS and g == "vref_pa",
+        "pa_load": lambda m, d, g: m == PMOS and d == g and d in ("pa_p", "pa_n"),
+        "pa_bleed": lambda m, d, g: m == PMOS and g == "pb_pa" and d != g,
+    }
+    result = {role: [] for role in roles}
+    for name, model, drain, gate, source in mos:
+        if not name.startswith("xcore."):
+            continue
+        for role, test in roles.items():
+            if test(model, drain, gate):
+                result[role].append((name, model))
+    for role, members in result.items():
+        if not members:
+            raise SimulationError(f"no device found for {role}")
+    return result
+
+
+def resistors(found):
+    """R_F (between in and fb) and the two reference filter resistors (into vref_tia and vref_pa)."""
+    wanted = {"r_f": {"in", "fb"}, "r_vref_tia": {"xbias.vref", "vref_tia"}, "r_vref_pa": {"xbias.vref", "vref_pa"}}
+    result = {}
+    for label, ends in wanted.items():
+        matches = [name for name, model, *nets in found if model == "rhigh" and set(nets[:2]) == ends]
+        if len(matches) != 1:
+            raise SimulationError(f"expected one rhigh for {label}, found {len(matches)}")
+        result[label] = matches[0]
+    return result
+
+
+def header_at(text, temperature):
+    """The signoff header with its temperature replaced."""
+    if len(re.findall(r"^\.temp\s", text, flags=re.M)) != 1:
+        raise SimulationError("the header has no single .temp line")
+    return re.sub(r"^\.temp\s.*$", f".temp {temperature:g}", text, flags=re.M)
+
+
+def deck(header, netlist, roles, ends):
+    """The model's block runs: device noise, AC transfers, .noise, a large-signal sweep and a light ramp."""
+    lines = [
+        "* model: block runs of the receiver",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'benches/photodiode.sp'}",
+        f".include {ROOT / 'circuits/wakerx.sp'}",
+        ".include chain_probe.sp",
+        "vsupply supply 0 dc {vdd} ac 0",
+        "rsupply supply vdd 5",
+        "iref vdd iref_source 1u",
+        "rref iref_source iref 5",
+        "xpd in 0 photodiode",
+        "isignal in 0 dc 0 ac 1",
+        f"vramp ramp 0 pwl(0 0 5u 0 {5 + RAMP_US}u {RAMP_NA} {5 + 2 * RAMP_US}u 0)",
+        "blight in 0 i=v(ramp)*1e-9",
+        "xdut vdd vdd vdd vdd 0 iref in out tia_out tia_out chain_probe",
+        "cload out 0 10f",
+        ".control",
+        "op",
+        "echo > devices.dat",
+    ]
+
+    # device noise and gm
+    for role, members in roles.items():
+        for name, model in members:
+            device = f"@n.xdut.{name}.n{model}"
+            lines += [f"let sid = {device}[sid]", f"let sfl = {device}[sfl]", f"let gm = {device}[gm]",
+                      f'echo "{role} {name} $&sid $&sfl $&gm" >> devices.dat']
+    lines.append("echo > resistors.dat")
+    for label, name in ends.items():
+        lines += [f"let rvalue = @n.xdut.{name}.nr1[r_ac]", f'echo "{label} $&rvalue" >> resistors.dat']
+
+    # transfers: light, reference gate, supply
+    lines += [
+        "ac dec 20 1k 100meg",
+        "let zdiff = v(xdut.cmp_p) - v(xdut.cmp_n)",
+        "wrdata ac_signal.dat v(tia_out) zdiff",
+        "alter isignal acmag=0",
+        "alter v.xdut.vprobe acmag=1",
+        "ac dec 20 1k 100meg",
+        "let zdiff = v(xdut.cmp_p) - v(xdut.cmp_n)",
+        "wrdata ac_probe.dat zdiff",
+        "alter v.xdut.vprobe acmag=0",
+        "alter vsupply acmag=1",
+        "ac dec 20 1k 100meg",
+        "let zdiff = v(xdut.cmp_p) - v(xdut.cmp_n)",
+        "wrdata ac_supply.dat zdiff",
+        "alter vsupply acmag=0",
+        "alter isignal acmag=1",
+    ]
+
+    # .noise: the chain input-referred, then the reference nodes. Each run
+    # leaves its totals as the current plot and its spectra as the one before,
+    # and their numbers shift with the AC runs, so they are not named.
+    lines += [
+        "noise v(xdut.cmp_p, xdut.cmp_n) isignal dec 40 1k 2meg",
+        'echo "inoise_total $&inoise_total" > noise_total.dat',
+        "setplot previous",
+        "wrdata noise_chain.dat inoise_spectrum",
+        "noise v(xdut.vref_tia) isignal dec 20 1k 100meg",
+        "setplot previous",
+        "wrdata noise_vref.dat onoise_spectrum",
+        "noise v(xdut.vref_pa) isignal dec 20 1k 100meg",
+        "setplot previous",
+        "wrdata noise_vref_pa.dat onoise_spectrum",
+        "noise v(xdut.xbias.vref) isignal dec 20 1k 100meg",
+        "setplot previous",
+        "wrdata noise_vref_up.dat onoise_spectrum",
+    ]
+
+    # large-signal sweep and light ramp
+    lines += [
+        "dc isignal 0 80n 0.25n",
+        "wrdata sweep.dat v(tia_out) v(xdut.pa_p) v(xdut.pa_n) v(xdut.cmp_p) v(xdut.cmp_n) v(out)",
+        "alter isignal dc=0",
+        f"tran 20n {2 * RAMP_US + 5}u",
+        "wrdata ramp.dat v(ramp) v(xdut.cmp_p) v(xdut.cmp_n) v(out)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def prepare(folder, header_text, netlist, temperature):
+    """Write one run's header, probed chain, deck and start-up file into folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    wakerx = (ROOT / "circuits/wakerx.sp").read_text()
+    circuits = headroom.read_subcircuits(netlist.read_text() + wakerx + probed_chain(wakerx))
+    found = headroom.devices(circuits, "chain_probe", keep=headroom.MOS | {"rhigh"})
+    (folder / "header.spice").write_text(header_at(header_text, temperature))
+    (folder / "chain_probe.sp").write_text(probed_chain(wakerx))
+    (folder / "model.sp").write_text(deck(folder / "header.spice", netlist, groups(found), resistors(found)))
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {osdi / name}" for name in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+
+
+def start(folder):
+    """Start ngspice on a prepared folder; wait() on the result."""
+    log = open(folder / "model.log", "w")
+    return subprocess.Popen(["ngspice", "-b", "model.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def check_run(folder, returncode):
+    text = (folder / "model.log").read_text()
+    if returncode != 0 or re.search(r"^Error", text, flags=re.M):
+        raise SimulationError(f"ngspice failed; see {folder / 'model.log'}")
+
+
+def read_columns(path, columns):
+    """A wrdata file as an array of the given number of columns, every value finite."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != columns or not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: expected {columns} finite columns, found shape {data.shape}")
+    return data
+
+
+def read_complex(path, vectors):
+    """Frequency and the complex vectors of an AC wrdata file."""
+    data = read_columns(path, 3 * vectors)
+    frequency = data[:, 0]
+    return frequency, [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(vectors)]
+
+
+def read_labelled(path, fields):
+    """Lines of a label (or two) followed by numbers, as {label: [numbers]}."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        labels = len(words) - fields
+        try:
+            values = [float(word) for word in words[labels:]]
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: cannot read '{line.strip()}'") from None
+        if labels < 1 or not all(np.isfinite(values)):
+            raise SimulationError(f"{path}:{number}: cannot read '{line.strip()}'")
+        rows.append((words[:labels], values))
+    if not rows:
+        raise SimulationError(f"{path} is empty")
+    return rows
+
+
+def read_run(folder):
+    """Every result of one model run, as arrays and numbers."""
+    folder = Path(folder)
+    devices = {}
+    for labels, (sid, sfl, gm) in read_labelled(folder / "devices.dat", 3):
+        if len(labels) != 2 or sid < 0 or sfl < 0:
+            raise SimulationError(f"{folder / 'devices.dat'}: bad device line {labels}")
+        devices.setdefault(labels[0], []).append((sid, sfl, gm))
+    values = {labels[0]: numbers[0] for labels, numbers in read_labelled(folder / "resistors.dat", 1)}
+    total = read_labelled(folder / "noise_total.dat", 1)
+    if set(values) != {"r_f", "r_vref_tia", "r_vref_pa"} or total[0][0] != ["inoise_total"]:
+        raise SimulationError(f"{folder}: resistor or noise total missing")
+
+    frequency, (tia_out, chain) = read_complex(folder / "ac_signal.dat", 2)
+    probe_frequency, (probe,) = read_complex(folder / "ac_probe.dat", 1)
+    supply_frequency, (supply,) = read_complex(folder / "ac_supply.dat", 1)
+    if not (np.array_equal(frequency, probe_frequency) and np.array_equal(frequency, supply_frequency)):
+        raise SimulationError(f"{folder}: AC runs on different frequencies")
+    noise_chain = read_columns(folder / "noise_chain.dat", 2)
+    noise_vref = read_columns(folder / "noise_vref.dat", 2)
+    noise_vref_pa = read_columns(folder / "noise_vref_pa.dat", 2)
+    noise_vref_up = read_columns(folder / "noise_vref_up.dat", 2)
+    if not (np.array_equal(noise_vref[:, 0], noise_vref_pa[:, 0]) and np.array_equal(noise_vref[:, 0], noise_vref_up[:, 0])):
+        raise SimulationError(f"{folder}: reference noise runs on different frequencies")
+    sweep = read_columns(folder / "sweep.dat", 12)
+    ramp = read_columns(folder / "ramp.dat", 8)
+    return {
+        "devices": devices,
+        "r_f": values["r_f"],
+        "r_vref_tia": values["r_vref_tia"],
+        "r_vref_pa": values["r_vref_pa"],
+        "inoise_total": total[0][1][0],
+        "frequency": frequency,
+        "z_tia": tia_out,
+        "z_chain": chain,
+        "probe": probe,
+        "supply": supply,
+        "noise_frequency": noise_chain[:, 0],
+        "inoise_density": noise_chain[:, 1] ** 2,
+        "vref_frequency": noise_vref[:, 0],
+        "vref_density": noise_vref[:, 1] ** 2,
+        "vref_pa_density": noise_vref_pa[:, 1] ** 2,
+        "vref_up_density": noise_vref_up[:, 1] ** 2,
+        "sweep_current": sweep[:, 0],
+        "sweep_tia": sweep[:, 1],
+        "sweep_pa": sweep[:, 3] - sweep[:, 5],
+        "sweep_chain": sweep[:, 7] - sweep[:, 9],
+        "sweep_out": sweep[:, 11],
+        "ramp_time": ramp[:, 0],
+        "ramp_na": ramp[:, 1],
+        "ramp_chain": ramp[:, 3] - ramp[:, 5],
+        "ramp_out": ramp[:, 7],
+    }

@@ -1,0 +1,129 @@
+import shutil
+import struct
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "plots"
+SCRIPT = ROOT / "doc" / "plots" / "plots.py"
+sys.path.insert(0, str(SCRIPT.parent))
+import plots  # noqa: E402
+
+PNGS = ["transimpedance", "supply_rejection", "threshold_spread", "link", "sensitivity", "false_wake", "model_noise"]
+
+
+@pytest.fixture
+def run(tmp_path):
+    spec = tmp_path / "wakerx" / "spec"
+    for corner in plots.CORNERS:
+        for bench in ["ac", "psr"]:
+            (spec / bench / corner).mkdir(parents=True)
+            shutil.copy(CASES / f"{bench}.dat", spec / bench / corner)
+    for corner in ["tt", "slow", "fast"]:
+        for number in [1, 2]:
+            folder = spec / "thresh" / f"{corner}_sample_{number}"
+            folder.mkdir(parents=True)
+            shutil.copy(CASES / f"thresh_{number}.log", folder / "run.log")
+    (spec / "link" / "tt").mkdir(parents=True)
+    shutil.copy(CASES / "link.dat", spec / "link" / "tt")
+    (spec / "model" / "tt").mkdir(parents=True)
+    for name in ["ber.csv", "false_wake.csv", "noise.csv"]:
+        shutil.copy(CASES / name, spec / "model" / "tt")
+    return tmp_path / "wakerx"
+
+
+def draw(run, *names):
+    out = run.parent / "plots"
+    result = subprocess.run([sys.executable, str(SCRIPT), str(run), str(out), *names],
+                            capture_output=True, text=True, timeout=600)
+    return result, out
+
+
+def png_size(path):
+    header = path.read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    return struct.unpack(">II", header[16:24])
+
+
+def test_every_png_is_written(run):
+    result, out = draw(run)
+    assert result.returncode == 0, result.stderr
+    assert len(result.stdout.splitlines()) == len(PNGS)
+    for name in PNGS:
+        path = out / f"{name}.png"
+        width, height = png_size(path)
+        assert width <= 640 and height <= 400
+        assert path.stat().st_size < 100_000
+
+
+def test_one_plot_alone(run):
+    result, out = draw(run, "link")
+    assert result.returncode == 0, result.stderr
+    assert [path.name for path in out.iterdir()] == ["link.png"]
+
+
+def test_missing_ber_fails(run):
+    (run / "spec" / "model" / "tt" / "ber.csv").unlink()
+    result, out = draw(run)
+    assert result.returncode != 0
+    assert "ber.csv is missing" in result.stderr
+    assert not out.exists()
+
+
+def test_garbled_ac_line_fails(run):
+    path = run / "spec" / "ac" / "slow" / "ac.dat"
+    lines = path.read_text().splitlines()
+    lines[3] = "3.1623e+04 126.4x"
+    path.write_text("\n".join(lines) + "\n")
+    result, out = draw(run)
+    assert result.returncode != 0
+    assert "slow/ac.dat:4" in result.stderr
+    assert not out.exists()
+
+
+def test_empty_noise_fails(run):
+    (run / "spec" / "model" / "tt" / "noise.csv").write_text("")
+    result, _ = draw(run, "model_noise")
+    assert result.returncode != 0
+    assert "noise.csv is empty" in result.stderr
+
+
+def test_log_without_falling_threshold_fails(run):
+    path = run / "spec" / "thresh" / "fast_sample_2" / "run.log"
+    path.write_text(path.read_text().replace("fall_na = 21.04", "fall_na = $&fall_na"))
+    result, _ = draw(run, "threshold_spread")
+    assert result.returncode != 0
+    assert "fast_sample_2/run.log" in result.stderr
+
+
+def test_missing_sample_fails(run):
+    shutil.rmtree(run / "spec" / "thresh" / "slow_sample_1")
+    result, _ = draw(run, "threshold_spread")
+    assert result.returncode != 0
+    assert "slow are not numbered 1 to 1" in result.stderr
+
+
+def test_thresholds_known_answer(run):
+    samples = plots.threshold_samples(run)
+    assert list(samples) == ["tt", "slow", "fast"]
+    rise, fall = samples["tt"]
+    assert list(rise) == [24.86, 29.12]
+    assert list(fall) == [17.31, 21.04]
+
+
+def test_error_rate_and_bounds():
+    path = CASES / "ber.csv"
+    table = plots.read_table(path, plots.BER_HEADER)
+    rate, seen = plots.rates(path, table["errors"], table["bits"], table["ber"], "bits")
+    assert rate[3] == pytest.approx(0.0107)
+    assert not seen[5] and rate[5] == pytest.approx(5e-5)
+    assert list(seen) == [True] * 5 + [False] * 3
+
+
+def test_stated_rate_must_match_counts():
+    with pytest.raises(plots.PlotError, match="differs from its counts"):
+        plots.rates(Path("ber.csv"), np.array([214.0]), np.array([20000.0]), np.array([0.0214]), "bits")

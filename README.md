@@ -49,6 +49,19 @@ Noise is a .noise estimate.
 | Supply, 10 MHz, mean + 3 sigma of 30 samples (dB, own row) | at most -26 | -26.8 | -26.2 | -26.9 |
 | Supply, 1 MHz, mean + 3 sigma of 30 samples (dB, own row) | at most -20 | -21.9 | -20.0 | -24.4 |
 
+The Python model and the correlator give these figures in the same run.
+
+| Figure | Source | Limit | Value |
+|---|---|---|---|
+| Input-referred noise, model against the transistors' .noise at tt | model | at most 15 % | 12.6 % (0.467 against 0.534 nA) |
+| Peak photocurrent for a bit error rate of 1e-3 at tt (stretch) | model | at most 30 nA | 22.7 nA |
+| False wakes in 1 s of steady light from 0 to 24.9 nA, 70 C, with ripple | model | | none |
+| Correlator cycles that differ from the reference model | RTL, Icarus | 0 | 0 of 41747 |
+| Cycles with an unknown output after reset | RTL, Icarus | 0 | 0 |
+| Routing and antenna violations of the correlator | routed layout | 0 | 0 |
+| Worst setup slack, slow and fast with 5 % derate (ns) | routed layout | at least 0 | 23.5 |
+| Worst hold slack, slow and fast with 5 % derate (ns) | routed layout | at least 0 | 0.10 |
+
 The link figures come from the whole transistor circuit and the correlator in ngspice's d_cosim, under 50 mV peak-to-peak 10 MHz supply ripple.
 The sign-off also runs every row at a fourth corner, ss transistors with bcs passives at 0 C and 1.08 V, where every row of the specification is met, and the own headroom and supply rows at 0 and 70 C with 1.08 and 1.32 V.
 The -30 dB stretch rows of supply rejection are missed on the extracted core, by 0.7 to 1.4 dB at tt, slow and fast and by 3.1 dB at 1 MHz at the fourth corner.
@@ -57,7 +70,8 @@ The other crossings of process, supply, temperature and passives are run by `mak
 The core's own configuration, `signoff/core.toml`, has zero DRC errors and an LVS match, and its own row gives 127.5, 130.3 and 123.7 dBOhm at the post-amplifier outputs (tt, slow, fast, extracted core).
 Our own measurement of LU.b gives 5.05 um against 20 um, with no wide-metal spacing violation.
 The kit's KLayout LVS deck reports 3 mismatches on the folded R_F, because it reads a bent rhigh's length differently from the PCell.
-What is not built yet, and every row not met, is listed in `signoff/pending`.
+Every row not met is listed in `signoff/pending` with its best figure.
+The datasheet (`doc/datasheet.rst`) gives every row at every corner with the main curves.
 
 ## Ports
 
@@ -77,8 +91,8 @@ Wake stays asserted until `rst_n`.
 
 ## Building and testing
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog 13 and KLayout on the path, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool.
-The build installs pytest, gdstk and the klayout Python package into `build/venv`.
+The project needs ngspice 45 with d_cosim, Icarus Verilog 13, KLayout, Yosys and OpenROAD on the path, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`, the sign-off tool.
+The build installs pytest, gdstk, the klayout Python package, numpy and matplotlib into `build/venv`.
 The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` means signed off.
 
 ```
@@ -87,15 +101,20 @@ make test     # the project's own tests, then signoff run on every configuration
 ```
 
 `.ci/run` installs what the build uses and runs `make test` with an empty HOME.
-`make crossings` runs each block's shortest benches at seven crossings outside CI, and `make plot` redraws the layout picture.
+`make crossings` runs each block's shortest benches at seven crossings outside CI, `make plot` redraws the layout picture, and `make datasheet` redraws the datasheet's curves and table of rows from the last `signoff run` of `signoff/wakerx.toml`.
+
+The correlator's place and route (`flow/run.py`, run by the sign-off as the flow bench) uses the stock OpenROAD flow scripts under `$FLOW_HOME`.
+The flow's own `make lvs` is not run: the ihp-sg13g2 platform leaves its KLayout LVS deck unset, so the target prints that LVS is not supported and compares nothing.
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit per block, and `wakerx.sp` with the chain and the top level |
 | layout/ | the core's layout script, its picture, and our own LU.b, wide-metal spacing and KLayout LVS measurements |
-| benches/ | ngspice testbenches, the photodiode model, `measure.py` for the link and powerup figures, and `headroom.py` |
+| benches/ | ngspice testbenches, the photodiode model, `measure.py` for the link and powerup figures, `headroom.py`, and the correlator's testbench (`rtl/`, run by `rtl.py`) |
+| model/ | the Python model: its block runs (`sims.py`), its equations (`receiver.py`) and its bench (`bench.py`) |
 | rtl/ | the correlator |
+| flow/ | the correlator's OpenROAD flow settings and the script that runs and times it |
 | gmid/ | gm/ID sweep and look-up |
 | signoff/ | the sign-off configurations (`wakerx.toml`, `core.toml`, `crossings/wakerx.toml`), the locked limits and the pending list |
-| doc/ | architecture, design review, design notes, crossings and the layout picture |
+| doc/ | datasheet, architecture, design review, design notes, crossings, the layout picture, and the datasheet's curves with their script (`plots/`) |
 | tests/ | tests of the project's own measurements, their inputs and the ideal stand-in cells (tests/cases/), and the planted faults (tests/faults/) |
