@@ -167,8 +167,10 @@ def run_flow(work_home, log_path):
         f"WORK_HOME={work_home}",
         "NUM_CORES=2",
     ]
+    # Yosys's abc can hang under a long TMPDIR when TERM is unset, as it is in CI.
+    env = dict(os.environ, TMPDIR="/tmp")
     with open(log_path, "w") as log:
-        result = subprocess.run(command, cwd=work_home, stdout=log, stderr=subprocess.STDOUT,
+        result = subprocess.run(command, cwd=work_home, env=env, stdout=log, stderr=subprocess.STDOUT,
                                 timeout=FLOW_TIMEOUT)
     if result.returncode != 0:
         tail = Path(log_path).read_text().splitlines()[-20:]
