@@ -177,4 +177,4 @@ From those it predicts the input-referred noise, which is held within 15 % of th
 
 The correlator has a self-checking testbench around its own reference model (``benches/rtl/``), and ``flow/run.py`` takes it through the kit's stock OpenROAD flow at 4 MHz and times the routed result at the slow and fast corners with a 5 % derate.
 
-Four faults are planted, each a patch in ``tests/faults/``: R_F drawn at a quarter of its length (fails the transimpedance row and moves the model's R_F), the comparator's threshold source at twice its width (fails the rising threshold), one missing via in the core (fails LVS in ``signoff/core.toml``), and the correlator's history fed from the first synchroniser flop (fails the logic testbench).
+Four faults are planted, each a patch in ``tests/faults/``: R_F drawn at a quarter of its length (fails the transimpedance row at fast with 110.7 dBOhm, and on a patched copy run with ``signoff sim`` the model reads R_F as 0.238 MOhm against 0.907 MOhm and finds no threshold below 50 nA, so its rows fail too), the comparator's threshold source at twice its width (fails the rising threshold), one missing via in the core (fails LVS in ``signoff/core.toml``), and the correlator's history fed from the first synchroniser flop (fails the logic testbench).

@@ -167,7 +167,7 @@ Model noise and PSP's gate noise
 --------------------------------
 
 At tt the model reads 0.467 nA against 0.534 nA from the transistors' .noise, 12.6 % low (``signoff sim signoff/wakerx.toml model --corner tt``).
-Splitting the transistors' .noise by source (a scratch ngspice run of the noise bench's deck with a summary per device) shows that PSP's gate noise source (``igig``) of the TIA pair and folding sources carries 21.8 % of the noise power, and the model leaves it out.
+Splitting the transistors' .noise by source (a scratch ngspice run of the noise bench's deck with a summary per device) shows that PSP's gate noise source (``igig``), 20.4 points of it in the TIA pair and folding sources, carries 21.8 % of the noise power, and the model leaves it out.
 Without it the two agree within about 1 %.
 The model takes each device's noise as PSP's drain noise at the operating point (its ``sid`` and ``sfl``).
 A single pair finger biased by ideal sources in a scratch deck shows exactly ``sid`` at its drain, so the gate noise only appears with the device in the circuit, and we found no operating-point figure that predicts it.

@@ -227,7 +227,7 @@ The revised plan (Architecture, with the cascoded post-amplifier, the current-fe
      - The sign-off's CPU time was estimated at 150 to 240 core-minutes, near the 30-minute aim.
      - medium
      - The psr mismatch rows run at the three corners only, and the supply and temperature ends without mismatch.
-     - ``signoff run signoff/wakerx.toml`` with four corners takes 3.7 minutes on 8 cores (28 core-minutes), and ``.ci/run`` on a fresh clone 4.8 minutes. With the model, the correlator's testbench and its flow it takes 5.5 minutes (36 core-minutes).
+     - ``signoff run signoff/wakerx.toml`` with four corners takes 3.7 minutes on 8 cores (28 core-minutes), and ``.ci/run`` on a fresh clone 4.8 minutes. With the model, the correlator's testbench and its flow it takes 6.9 minutes (37 core-minutes), and ``.ci/run`` 8.2 minutes.
    * - 25
      - The Vref filters settle in about 38 us at slow, not 30 us, and the shortened mirror adds about 0.4 mV to the TIA's offset.
      - low
