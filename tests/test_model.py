@@ -138,7 +138,9 @@ def test_probed_chain_puts_the_source_on_the_reference_gate():
 
 def copy_run(tmp_path):
     folder = tmp_path / "run"
-    shutil.copytree(CASES / "run", folder)
+    folder.mkdir()
+    for case in (CASES / "run").glob("*.txt"):
+        shutil.copy(case, folder / f"{case.stem}.dat")
     return folder
 
 
@@ -160,7 +162,7 @@ def test_a_missing_result_fails(tmp_path, name):
 
 def test_a_garbled_result_fails(tmp_path):
     folder = copy_run(tmp_path)
-    shutil.copy(CASES / "garbled_sweep.dat", folder / "sweep.dat")
+    shutil.copy(CASES / "garbled_sweep.txt", folder / "sweep.dat")
     with pytest.raises(sims.SimulationError):
         sims.read_run(folder)
 

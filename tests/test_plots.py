@@ -22,14 +22,14 @@ def run(tmp_path):
     for corner in plots.CORNERS:
         for bench in ["ac", "psr"]:
             (spec / bench / corner).mkdir(parents=True)
-            shutil.copy(CASES / f"{bench}.dat", spec / bench / corner)
+            shutil.copy(CASES / f"{bench}.txt", spec / bench / corner / f"{bench}.dat")
     for corner in ["tt", "slow", "fast"]:
         for number in [1, 2]:
             folder = spec / "thresh" / f"{corner}_sample_{number}"
             folder.mkdir(parents=True)
             shutil.copy(CASES / f"thresh_{number}.log", folder / "run.log")
     (spec / "link" / "tt").mkdir(parents=True)
-    shutil.copy(CASES / "link.dat", spec / "link" / "tt")
+    shutil.copy(CASES / "link.txt", spec / "link" / "tt" / "link.dat")
     (spec / "model" / "tt").mkdir(parents=True)
     for name in ["ber.csv", "false_wake.csv", "noise.csv"]:
         shutil.copy(CASES / name, spec / "model" / "tt")

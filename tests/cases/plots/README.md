@@ -2,4 +2,4 @@
 
 These files are made-up inputs for `tests/test_plots.py`, shaped like the files that a signoff run leaves.
 None of their numbers is a simulation result, so a picture drawn from them must never be committed.
-The test copies them into a run folder, with `ac.dat`, `psr.dat` and the two threshold logs reused at every corner.
+The test copies them into a run folder, `ac.txt` and `psr.txt` as `ac.dat` and `psr.dat`, and reuses them and the two threshold logs at every corner.
