@@ -155,7 +155,7 @@ The 1 MHz figure spreads more (sigma about 3 dB), and its mean plus 3 sigma come
 Model noise read the reference twice
 ------------------------------------
 
-The model's first noise took the .noise density at ``vref_tia`` as a voltage at the TIA pair's gate and read 71 % above the transistors at tt (``signoff sim signoff/wakerx.toml model --corner tt``).
+The model's first noise took the .noise density at ``vref_tia`` as a voltage at the TIA pair's gate and read 71 % above the transistors at tt. That figure, and the two fits below, came from the model's code run by hand on a folder of its own block runs at tt (the model's deck in ngspice, on the extracted core), which is not kept.
 The bias noise upstream of the two Vref filters reaches the TIA's gate and the post-amplifier's reference alike, and the post-amplifier subtracts it, so below the filters' corners it cancels.
 The model now reads the noise at the bias node ``vref`` before the filters, fits each filter's corner from it, and refers it through the difference of the two paths.
 Each filter resistor's own 4kTR stays a term of its own.
@@ -176,6 +176,6 @@ The error is inside the 15 % that the specification allows, but it has the least
 Sensitivity below the rising threshold
 --------------------------------------
 
-The model gives 22.7 nA of sensitivity at a bit error rate of 1e-3 at tt, below the 24.3 nA rising threshold that it reads from the same runs.
-The model's comparator is ideal and instantaneous, and the chain's noise at its input reaches 1.1 nA rms up to the post-amplifier's pole (25 MHz), so a bit a little below the threshold still trips it on a noise peak and then holds it through the hysteresis.
+The model gives 22.7 nA of sensitivity at a bit error rate of 1e-3 at tt, below the 24.3 nA rising threshold that it reads from the same runs (``signoff run signoff/wakerx.toml``, model bench).
+The model's comparator is ideal and instantaneous, and the chain's noise at its input reaches 1.1 nA rms, referred to the input, up to the post-amplifier's pole at 25 MHz (the model's noise and poles at tt, integrated by hand on the same block runs as above), so a bit a little below the threshold still trips it on a noise peak and then holds it through the hysteresis.
 The real comparator is slower and would filter part of that noise, so its sensitivity should lie between the model's figure and the rising threshold.
