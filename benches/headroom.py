@@ -105,7 +105,7 @@ def deck(header, netlist, found, lit=LIT):
         "rref iref_source iref 5",
         "xpd in 0 photodiode",
         "ilight in 0 dc 0",
-        "xdut vdd 0 iref in out wakerx",
+        "xdut vdd 0 iref in out vdd 0 0 0 0 wakerx",
         "cload out 0 10f",
         "bfour_ut four_ut 0 v=4*1.380649e-23*(temper+273.15)/1.602176634e-19",
         ".control",

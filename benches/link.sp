@@ -22,7 +22,7 @@ ibit20 photo 0 pulse(0 50n 24.99u 20n 20n 0.98u 1)
 ibit23 photo 0 pulse(0 50n 27.99u 20n 20n 0.98u 1)
 xpd in 0 photodiode
 
-xdut vdd 0 iref in out wakerx
+xdut vdd 0 iref in out vdd 0 0 0 0 wakerx
 cload out 0 10f
 
 * 4 MHz clock and reset, each through 50 Ohm onto the bridge input

@@ -14,7 +14,7 @@ iref rail_tia iref_source 1u
 rref iref_source iref 5
 
 xpd in 0 photodiode
-xdut rail_tia rail_pa rail_sf rail_cmp 0 iref in out tia_out tia_out chain
+xdut rail_tia rail_pa rail_sf rail_cmp 0 iref in out tia_out tia_out rail_cmp 0 0 0 0 chain
 cload out 0 10f
 
 .control

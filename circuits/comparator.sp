@@ -1,5 +1,5 @@
 * comparator: continuous-time comparator with an rhigh-set threshold and hysteresis
-.subckt comparator vdd vss inp inn out pb
+.subckt comparator vdd vss inp inn out pb trim4 trim3 trim2 trim1 trim0
 
 * bias diode
 * The PMOS devices on pb use an 8 um unit, four times the bias block's area, because

@@ -11,8 +11,11 @@ xmsrc1 fold1 pb vdd vdd sg13_lv_pmos w=30u l=4u ng=8 as=8.7p ad=8.7p ps=64.64u p
 xmsrc2 fold2 pb vdd vdd sg13_lv_pmos w=30u l=4u ng=8 as=8.7p ad=8.7p ps=64.64u pd=64.64u ; 7.5x unit, 7.5 uA
 
 * PMOS cascodes
-xmcas1 out pc fold1 vdd sg13_lv_pmos w=6u l=1u ng=3 as=1.74p ad=1.74p ps=13.74u pd=13.74u ; gm/ID 19, 1.5 uA
-xmcas2 mirror pc fold2 vdd sg13_lv_pmos w=6u l=1u ng=3 as=1.74p ad=1.74p ps=13.74u pd=13.74u ; gm/ID 19, 1.5 uA
+* Each cascode sits in its own well on its source. With the well on vdd the body
+* effect moved the folding nodes by a fifth of the rail ripple, and the pair's
+* gate-drain capacitance carried that into in and vref.
+xmcas1 out pc fold1 fold1 sg13_lv_pmos w=6u l=1u ng=3 as=1.74p ad=1.74p ps=13.74u pd=13.74u ; gm/ID 19, 1.5 uA
+xmcas2 mirror pc fold2 fold2 sg13_lv_pmos w=6u l=1u ng=3 as=1.74p ad=1.74p ps=13.74u pd=13.74u ; gm/ID 19, 1.5 uA
 
 * NMOS mirror
 * Rail ripple reaches both folding branches as the same current through the

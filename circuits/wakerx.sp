@@ -2,12 +2,12 @@
 * The chain brings out the TIA's drain (tia_out) and the top of R_F (fb), so
 * the loop bench can open the loop there on the same netlist that wakerx joins.
 * Each block also has its own rail, which the psr bench drives one at a time.
-.subckt chain vdd vdd_pa vdd_sf vdd_cmp vss iref in out tia_out fb
+.subckt chain vdd vdd_pa vdd_sf vdd_cmp vss iref in out tia_out fb trim4 trim3 trim2 trim1 trim0
 xbias vdd vss iref vref_tia vref_pa nb_tia pb_tia pc_tia nb_pa pb_pa nc_pa nb_sf pb_cmp bias
 xcore vdd vdd_pa vss in vref_tia vref_pa tia_out fb pa_p pa_n nb_tia pb_tia pc_tia nb_pa pb_pa nc_pa core
 xfollow_p vdd_sf vss pa_p cmp_p nb_sf follower
 xfollow_n vdd_sf vss pa_n cmp_n nb_sf follower
-xcmp vdd_cmp vss cmp_p cmp_n out pb_cmp comparator
+xcmp vdd_cmp vss cmp_p cmp_n out pb_cmp trim4 trim3 trim2 trim1 trim0 comparator
 
 * routing between blocks
 cw_pa_p pa_p vss 5f
@@ -18,6 +18,6 @@ cw_nb_sf nb_sf vss 10f
 cw_pb_cmp pb_cmp vss 10f
 .ends chain
 
-.subckt wakerx vdd vss iref in out
-xchain vdd vdd vdd vdd vss iref in out tia_out tia_out chain
+.subckt wakerx vdd vss iref in out trim4 trim3 trim2 trim1 trim0
+xchain vdd vdd vdd vdd vss iref in out tia_out tia_out trim4 trim3 trim2 trim1 trim0 chain
 .ends wakerx

@@ -106,7 +106,7 @@ def deck(header, netlist, roles, ends):
         "isignal in 0 dc 0 ac 1",
         f"vramp ramp 0 pwl(0 0 5u 0 {5 + RAMP_US}u {RAMP_NA} {5 + 2 * RAMP_US}u 0)",
         "blight in 0 i=v(ramp)*1e-9",
-        "xdut vdd vdd vdd vdd 0 iref in out tia_out tia_out chain_probe",
+        "xdut vdd vdd vdd vdd 0 iref in out tia_out tia_out vdd 0 0 0 0 chain_probe",
         "cload out 0 10f",
         ".control",
         "op",

@@ -24,7 +24,7 @@ en outn vss value={0.8 - 1.25 * (v(tia_out) - v(vref_pa))}
 efollow out vss in vss 1
 .ends follower
 
-.subckt comparator vdd vss inp inn out pb
+.subckt comparator vdd vss inp inn out pb trim4 trim3 trim2 trim1 trim0
 * ideal 50 mV threshold, then a 5 us RC lag
 bdecide decision vss v={v(vdd) * (0.5 + 0.5 * tanh(2000 * (v(inp) - v(inn) - 0.05)))}
 rlag decision out 5meg
