@@ -13,7 +13,9 @@ vrail_cmp vdd rail_cmp dc 0 ac 0
 iref rail_tia iref_source 1u
 rref iref_source iref 5
 
-xpd in 0 photodiode
+* the photodiode's capacitance is swept, so the figure must not rest on its value
+.param cpd=2p
+xpd in 0 photodiode c={cpd}
 xdut rail_tia rail_pa rail_sf rail_cmp 0 iref in out tia_out tia_out rail_cmp 0 0 0 0 chain
 cload out 0 10f
 

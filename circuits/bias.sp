@@ -23,8 +23,15 @@ xmpdiode pdiode pdiode vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=
 cw_pdiode pdiode vss 5f
 
 * PMOS lines
-xrpb_tia pdiode pb_tia vss rhigh w=0.5u l=68u b=0 m=1 ; 200 kOhm
-xcpb_tia pb_tia vdd cap_cmim w=10u l=10u ; holds Vsg against ripple
+* The folding sources' gate-drain capacitance (about 20 fF) kicks pb_tia
+* against ground, so the line is bypassed to vdd by ten times the 220 fF it had,
+* and the Vref and nc_pa copies take a line of their own that the kick misses.
+* The resistors on these lines sit in an NWell on vdd. Their 26 fF per 0.8 MOhm
+* to the substrate otherwise pulled the lines away from the rail.
+xrpb_tia pdiode pb_tia vdd rhigh w=0.5u l=68u b=0 m=1 ; 200 kOhm, a larger one slowed start-up by 15 us at slow
+xcpb_tia pb_tia vdd cap_cmim w=36.5u l=36.5u ; 2 pF against the kick
+xrpb_ref pdiode pb_ref vdd rhigh w=0.5u l=137u b=0 m=1 ; 0.4 MOhm, 400 kHz corner
+xcpb_ref pb_ref vdd cap_cmim w=26u l=26u ; 1 pF
 
 * post-amplifier and comparator currents
 * These two blocks have their own supply pins and make their PMOS gate lines
@@ -38,25 +45,29 @@ xmsinkcmpc pb_cmp iref sinkcmp vss sg13_lv_nmos w=8u l=2u ng=4 as=2.32p ad=2.32p
 * cascode line
 * A long, strongly inverted diode gives pc a Vsg about 0.3 V above the
 * cascodes' own, which leaves that much across the PMOS sources and tracks
-* process and temperature far better than a resistor drop.
+* process and temperature far better than a resistor drop. The cascodes sit in
+* wells on their sources, with no body effect, so the diode is wider than it was.
 xmsinkc pc_diode nref vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; unit copy, 1 uA
-xmpc pc_diode pc_diode vdd vdd sg13_lv_pmos w=1.5u l=10u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u ; strong inversion, Vsg near 0.75 V
+xmpc pc_diode pc_diode vdd vdd sg13_lv_pmos w=2.5u l=10u ng=1 as=0.725p ad=0.725p ps=5.58u pd=5.58u ; strong inversion, Vsg near 0.7 V, 25 mV to spare on sources and cascodes at slow
 * The line is filtered to vss, so above its corner the cascode gates and the
 * folding nodes stand still against ground and rail ripple leaves only common
-* -mode current from the PMOS sources, which the mirror takes out.
-xrpc pc_diode pc_tia vss rhigh w=0.5u l=550u b=0 m=1 ; 1.6 MOhm
-xcpc pc_tia vss cap_cmim w=36.5u l=36.5u ; 2 pF, 50 kHz corner
+* -mode current from the PMOS sources, which the mirror takes out. Two RC
+* sections give 12 dB more at 1 MHz than one of the same delay.
+xrpc_first pc_diode pc_mid vss rhigh w=0.5u l=275u b=0 m=1 ; 0.8 MOhm
+xcpc_first pc_mid vss cap_cmim w=26u l=26u ; 1 pF, 200 kHz section
+xrpc pc_mid pc_tia vss rhigh w=0.5u l=275u b=0 m=1 ; 0.8 MOhm
+xcpc pc_tia vss cap_cmim w=26u l=26u ; 1 pF, about 160 kHz with the core's bypass
 
 * post-amplifier cascode line
 * A long NMOS diode like the Vref one, so nc_pa tracks Vref with about 0.2 V
 * more overdrive. The pair and its cascode share about 0.38 V when slow and hot
 * at 1.08 V, which leaves only a few mV each above max(Vdsat, 4 UT) + 50 mV.
-xmpnc nc_pa pdiode vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; unit copy, 1 uA
+xmpnc nc_pa pb_ref vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; unit copy, 1 uA
 xmnnc nc_pa nc_pa vss vss sg13_lv_nmos w=0.36u l=18u ng=1 as=0.104p ad=0.104p ps=1.3u pd=1.3u ; Vgs near Vref + 0.2 V, splits the room between pair and cascode
 cw_nc_pa nc_pa vss 5f
 
 * reference level
-xmpref vref pdiode vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; unit copy, 1 uA
+xmpref vref pb_ref vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; unit copy, 1 uA
 xmnref vref vref vss vss sg13_lv_nmos w=0.36u l=5u ng=1 as=0.104p ad=0.104p ps=1.3u pd=1.3u ; strong inversion, Vgs near 0.5 V
 cw_vref vref vss 5f
 
