@@ -52,7 +52,7 @@ xmpc pc_diode pc_diode vdd vdd sg13_lv_pmos w=2.5u l=10u ng=1 as=0.725p ad=0.725
 * The line is filtered to vss, so above its corner the cascode gates and the
 * folding nodes stand still against ground and rail ripple leaves only common
 * -mode current from the PMOS sources, which the mirror takes out. Two RC
-* sections give 12 dB more at 1 MHz than one of the same delay.
+* sections give 6 dB more at 1 MHz than one of the same Elmore delay.
 xrpc_first pc_diode pc_mid vss rhigh w=0.5u l=275u b=0 m=1 ; 0.8 MOhm
 xcpc_first pc_mid vss cap_cmim w=26u l=26u ; 1 pF, 200 kHz section
 xrpc pc_mid pc_tia vss rhigh w=0.5u l=275u b=0 m=1 ; 0.8 MOhm
