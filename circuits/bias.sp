@@ -28,7 +28,7 @@ cw_pdiode pdiode vss 5f
 * and the Vref and nc_pa copies take a line of their own that the kick misses.
 * The resistors on these lines sit in an NWell on vdd. Their 26 fF per 0.8 MOhm
 * to the substrate otherwise pulled the lines away from the rail.
-xrpb_tia pdiode pb_tia vdd rhigh w=0.5u l=68u b=0 m=1 ; 200 kOhm, a larger one slowed start-up by 15 us at slow
+xrpb_tia pdiode pb_tia vdd rhigh w=0.5u l=68u b=0 m=1 ; 200 kOhm, 1.6 MOhm here slowed start-up by 12 us at slow
 xcpb_tia pb_tia vdd cap_cmim w=36.5u l=36.5u ; 2 pF against the kick
 xrpb_ref pdiode pb_ref vdd rhigh w=0.5u l=137u b=0 m=1 ; 0.4 MOhm, 400 kHz corner
 xcpb_ref pb_ref vdd cap_cmim w=26u l=26u ; 1 pF
