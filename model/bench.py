@@ -9,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import receiver  # noqa: E402
 import sims  # noqa: E402
+import measure  # noqa: E402
 from receiver import ModelError  # noqa: E402
 from sims import SimulationError  # noqa: E402
 
@@ -21,6 +22,16 @@ CHUNK_BITS = 2**17 - receiver.LEAD_BITS
 DARK_CHUNKS = 8
 BACKGROUND_SHARES = [0, 0.5, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1.0]
 SEEDS = {"bits": 1, "noise": 2, "dark": 3}
+
+# time grid of the fits to the transistors' steps
+FIT_STEP = 5e-9
+FIT_LEAD = 64e-6
+# A trip later than one bit decides no bit, so the comparator's delays are compared up to one bit.
+DELAY_CAP = 1e-6
+DECODE_SAMPLES_PER_BIT = 400
+DECODE_PEAKS_NA = np.arange(10, 61, 1.0)
+DECODE_STEP_NA = 0.05
+LINK_MARGIN_NA = 1.0
 
 
 def noise_model(run, kelvin):
@@ -68,13 +79,109 @@ def tia_fit(run):
     return receiver.fit_two_pole(frequency[band], run["z_tia"][band])
 
 
-def chain_model(run, noise, vdd):
-    """The chain in time: poles, large-signal curve, the comparator's trip points and the supply ripple."""
+def uniform(time, values, stop):
+    grid = np.arange(0, stop, FIT_STEP)
+    return grid, np.interp(grid, time, values)
+
+
+def with_lead(values):
+    """values with FIT_LEAD of their first value in front, for filters run by the FFT."""
+    return np.concatenate([np.full(int(round(FIT_LEAD / FIT_STEP)), values[0]), values])
+
+
+def step_fit(run, steps, vdd):
+    """The chain's linear dynamics, fitted in time to the transistors' response at the comparator input to
+    the light steps that stay below the trip points, through the DC sweep's curve."""
+    stop = (sims.STEP_FIRST_US + sims.LINEAR_STEPS * sims.STEP_PERIOD_US) * 1e-6
+    time, light = uniform(steps["step_time"], steps["step_light"], stop)
+    volts = uniform(steps["step_time"], steps["step_chain"], stop)[1]
+    out = uniform(steps["step_time"], steps["step_out"], stop)[1]
+    if np.any(out > vdd / 2):
+        raise ModelError("the comparator tripped on a step meant for the linear fit")
+    lead = int(round(FIT_LEAD / FIT_STEP))
+    padded = with_lead(light)
+    rate = 1 / FIT_STEP
+    scale = np.array([1e6, 1, 1e6, 1e-9, 1e-2, 1e-6])
+
+    def response(point):
+        return receiver.large_signal(run["sweep_current"], run["sweep_chain"],
+                                     receiver.filtered(padded, rate, lambda f: receiver.step_shape(f, *point))[lead:])
+
+    def cost(scaled):
+        point = scaled * scale
+        if point[0] <= 0 or point[1] <= 0 or point[2] <= 0 or point[5] <= 0:
+            return np.inf
+        return np.sqrt(np.mean((response(point) - volts) ** 2))
+
+    frequency = run["frequency"]
+    band = frequency <= 30e6
+    pole = receiver.fit_one_pole(frequency[band], run["z_chain"][band] / run["z_tia"][band])[1]
+    natural, quality = tia_fit(run)[1:]
+    start = np.array([natural, quality, pole, 0, 0.01, 2e-6]) / scale
+    best, error = receiver.minimize(cost, start, [0.3, 0.1, 5, 5, 0.5, 1], 800)
+    return tuple(best * scale), error
+
+
+def first_edge(time, high, start, stop, rising):
+    """Time of the first rising (or falling) edge of high between start and stop, or None."""
+    inside = (time >= start) & (time < stop)
+    change = inside[1:] & (high[1:] != high[:-1]) & (high[1:] == rising)
+    found = np.nonzero(change)[0]
+    return None if found.size == 0 else 0.5 * (time[found[0]] + time[found[0] + 1])
+
+
+def step_delays(time, high, count):
+    """Delay of the output's rise after each light step's leading edge, and of its fall after the
+    trailing edge, each capped at DELAY_CAP; a missing edge counts as the cap."""
+    delays = []
+    for index in range(count):
+        on = (sims.STEP_FIRST_US + index * sims.STEP_PERIOD_US) * 1e-6
+        off = on + sims.STEP_ON_US * 1e-6
+        rise = first_edge(time, high, on, off, True)
+        fall = first_edge(time, high, off, on + sims.STEP_PERIOD_US * 1e-6, False)
+        delays.append(min(DELAY_CAP, rise - on) if rise is not None else DELAY_CAP)
+        delays.append(min(DELAY_CAP, fall - off) if fall is not None else DELAY_CAP)
+    return np.array(delays)
+
+
+def comparator_fit(steps, rise, fall, vdd):
+    """The comparator's trip points and speed, fitted to the transistors' output edges on every light
+    step with the transistors' own comparator input as the model comparator's input."""
+    stop = (sims.STEP_FIRST_US + len(sims.STEP_NA) * sims.STEP_PERIOD_US) * 1e-6
+    time, volts = uniform(steps["step_time"], steps["step_chain"], stop)
+    out = uniform(steps["step_time"], steps["step_out"], stop)[1]
+    wanted = step_delays(time, out > vdd / 2, len(sims.STEP_NA))
+    if np.all(wanted >= DELAY_CAP):
+        raise ModelError("the comparator tripped on none of the light steps")
+    lead = int(round(FIT_LEAD / FIT_STEP))
+    padded = with_lead(volts)
+    scale = np.array([1e-3, 1e-3, 1e-3, 1e-9, 1e-9, 1e-9])
+
+    def comparator(point):
+        return receiver.Comparator(*point)
+
+    def cost(scaled):
+        point = scaled * scale
+        if point[1] > point[0] or min(point[2:5]) <= 0:
+            return np.inf
+        high = comparator(point).output(padded, 1 / FIT_STEP)[0][lead:]
+        return np.sqrt(np.mean((step_delays(time, high, len(sims.STEP_NA)) - wanted) ** 2))
+
+    starts = [np.array([rise, fall, clip, tau, tau, 0]) / scale for clip in (5e-3, 20e-3) for tau in (50e-9, 150e-9, 400e-9)]
+    start = min(starts, key=cost)
+    best, error = receiver.minimize(cost, start, [0.5, 0.5, 3, 30, 30, 20], 400)
+    if not np.isfinite(error):
+        raise ModelError("the comparator fit found no point")
+    return comparator(best * scale), error, wanted
+
+
+def chain_model(run, noise, vdd, steps):
+    """The chain in time: the step fit, large-signal curve, the comparator's trip points and speed, and the supply ripple."""
     frequency = run["frequency"]
     band = frequency <= 30e6
     gain, pole = receiver.fit_one_pole(frequency[band], run["z_chain"][band] / run["z_tia"][band])
 
-    # trip points at the comparator's input, from the light ramp
+    # trip points at the comparator's input on the light ramp, the start of the comparator fit
     time, out, volts = run["ramp_time"], run["ramp_out"], run["ramp_chain"]
     top = int(np.argmax(run["ramp_na"]))
     rise_at = receiver.crossing(time, out, vdd / 2, rising=True)
@@ -83,20 +190,32 @@ def chain_model(run, noise, vdd):
         "rise_volts": np.interp(rise_at, time, volts), "fall_volts": np.interp(fall_at, time, volts),
         "ramp_rise_na": np.interp(rise_at, time, run["ramp_na"]), "ramp_fall_na": np.interp(fall_at, time, run["ramp_na"]),
     }
+    step, trips["step_error"] = step_fit(run, steps, vdd)
+    comparator, trips["comparator_error"], trips["delays"] = comparator_fit(steps, trips["rise_volts"], trips["fall_volts"], vdd)
 
     supply = np.interp(np.log(10e6), np.log(frequency), np.abs(run["supply"]))
     ripple = 0.025 * 4 / np.pi * supply
-    chain = receiver.Chain(tia=noise.tia, postamp_pole=pole, curve_current=run["sweep_current"],
-                           curve_volts=run["sweep_chain"], rise=trips["rise_volts"], fall=trips["fall_volts"],
-                           ripple=ripple, noise=noise)
-    return chain, gain, supply, trips
+    chain = receiver.Chain(step=step, curve_current=run["sweep_current"], curve_volts=run["sweep_chain"],
+                           comparator=comparator, ripple=ripple, noise=noise)
+    return chain, gain, pole, supply, trips
+
+
+def step_overshoot(time, light, volts, stop):
+    """Overshoot of the first light step at the comparator input, in % of its settled rise."""
+    on = sims.STEP_FIRST_US * 1e-6
+    before = np.interp(on - 50e-9, time, volts)
+    settled = np.interp(on + sims.STEP_ON_US * 1e-6 - 50e-9, time, volts) - before
+    window = (time >= on) & (time < stop)
+    if settled <= 0:
+        raise ModelError("the first light step does not raise the comparator input")
+    return 100 * ((volts[window].max() - before) / settled - 1)
 
 
 def thresholds(run, chain):
     """The model's thresholds: the light at which the large-signal curve meets each trip point."""
     current, volts = run["sweep_current"], run["sweep_chain"]
-    rise = receiver.crossing(current, volts, chain.rise, rising=True)
-    fall = receiver.crossing(current, volts, chain.fall, rising=True)
+    rise = receiver.crossing(current, volts, chain.comparator.rise, rising=True)
+    fall = receiver.crossing(current, volts, chain.comparator.fall, rising=True)
     slope = np.gradient(run["sweep_pa"], run["sweep_tia"])
     return rise, fall, np.interp(rise, current, slope), slope[0]
 
@@ -117,15 +236,64 @@ def write_csv(path, header, rows):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def block_runs(header, netlist, folder, temperatures):
-    """The model's block runs, one folder and one ngspice each, side by side."""
-    folders = {value: folder / f"blocks_{value:g}c" for value in temperatures}
-    for value, place in folders.items():
-        sims.prepare(place, header.read_text(), netlist, value)
-    processes = {value: sims.start(place) for value, place in folders.items()}
-    for value, process in processes.items():
-        sims.check_run(folders[value], process.wait())
-    return {value: sims.read_run(place) for value, place in folders.items()}
+def wait_all(processes):
+    """Wait for every ngspice run, then fail on the first that failed."""
+    codes = {place: process.wait() for place, process in processes.items()}
+    for place, code in codes.items():
+        sims.check_run(place, code)
+
+
+def block_runs(header, netlist, folder, temperatures, vdd, corner):
+    """The model's block runs and light steps, one folder and one ngspice each, side by side.
+    The trim ramps run at the corner's own temperature only."""
+    blocks = {value: folder / f"blocks_{value:g}c" for value in temperatures}
+    steps = {value: folder / f"steps_{value:g}c" for value in temperatures}
+    for value in temperatures:
+        sims.prepare(blocks[value], header.read_text(), netlist, value)
+        sims.prepare_steps(steps[value], header.read_text(), netlist, value, vdd, value == corner)
+    wait_all({place: sims.start(place) for place in list(blocks.values()) + list(steps.values())})
+    return ({value: sims.read_run(place) for value, place in blocks.items()},
+            {value: sims.read_steps(place, value == corner) for value, place in steps.items()})
+
+
+def decode_errors(chain, peak):
+    """Bit errors of the model's noise-free link at peak (A), counted as on the transistors."""
+    dark_bits = int(round(measure.FIRST_BIT / measure.BIT))
+    time, output, light = receiver.link_record(chain, measure.SEQUENCE, peak, dark_bits, DECODE_SAMPLES_PER_BIT)
+    return sims.link_errors({"time": time, "out": output.astype(float), "light": light,
+                             "half": np.full(time.size, 0.5)})
+
+
+def decode_peak(errors_at, peaks=DECODE_PEAKS_NA, step=DECODE_STEP_NA):
+    """Lowest peak (nA) at which errors_at(peak in nA) is zero: first on the coarse grid, then in steps
+    of step below it. The coarse grid's first point must fail, or the search says nothing."""
+    coarse = next((peak for peak in peaks if errors_at(peak) == 0), None)
+    if coarse is None:
+        raise ModelError(f"the link does not decode between {peaks[0]:g} and {peaks[-1]:g} nA")
+    if coarse == peaks[0]:
+        raise ModelError(f"the link already decodes at {peaks[0]:g} nA, the bottom of the search")
+    below = peaks[list(peaks).index(coarse) - 1]
+    for peak in np.round(np.arange(below + step, coarse, step), 6):
+        if errors_at(peak) == 0:
+            return peak
+    return coarse
+
+
+def transistor_links(header, netlist, folder, peaks):
+    """The link's sequence on the transistors at each peak (nA), side by side; bit errors of each."""
+    places = [folder / f"link_{index}" for index in range(len(peaks))]
+    for place, peak in zip(places, peaks):
+        sims.prepare_link(place, header.read_text(), netlist, peak)
+    return {place: sims.start(place) for place in places}, places
+
+
+def trim_step(ramps):
+    """Rising threshold (nA) at each trim code, and the step from the first code to the second."""
+    rises = []
+    for code in sims.TRIM_CODES:
+        time, light, out = ramps[code]
+        rises.append(np.interp(receiver.crossing(time, out, 0.5 * (out.max() + out.min()), rising=True), time, light))
+    return rises, rises[1] - rises[0]
 
 
 def ber_curve(chain):
@@ -153,9 +321,10 @@ def main():
     except (KeyError, ValueError) as error:
         sys.exit(f"model: SIGNOFF_HEADER, _NETLIST, _DIR, _TEMP and _VDD must be set ({error})")
 
+    started = {}
     try:
-        runs = block_runs(header, netlist, folder, sorted({temperature, HOT}))
-        run = runs[temperature]
+        runs, step_runs = block_runs(header, netlist, folder, sorted({temperature, HOT}), vdd, temperature)
+        run, steps = runs[temperature], step_runs[temperature]
         noise, r_gate = noise_model(run, temperature + receiver.KELVIN)
 
         # transfer and noise against the transistors
@@ -176,11 +345,40 @@ def main():
         print(f"spice_inoise_na = {spice_rms * 1e9:.6g}")
         print(f"noise_error_pct = {100 * abs(model_rms - spice_rms) / spice_rms:.6g}")
 
+        # step response and comparator speed against the transistors
+        chain, pa_gain, pole, supply, trips = chain_model(run, noise, vdd, steps)
+        natural, quality, step_pole, delay, share, tail = chain.step
+        comparator = chain.comparator
+        print(f"step_f0_mhz = {natural / 1e6:.6g}")
+        print(f"step_q = {quality:.6g}")
+        print(f"step_pole_mhz = {step_pole / 1e6:.6g}")
+        print(f"step_delay_ns = {delay * 1e9:.6g}")
+        print(f"step_tail_pct = {share * 100:.6g}")
+        print(f"step_tail_us = {tail * 1e6:.6g}")
+        print(f"step_fit_rms_mv = {trips['step_error'] * 1e3:.6g}")
+        stop = (sims.STEP_FIRST_US + sims.STEP_PERIOD_US) * 1e-6
+        fit_time, fit_light = uniform(steps["step_time"], steps["step_light"], stop)
+        lead = int(round(FIT_LEAD / FIT_STEP))
+        fit_volts = chain.volts(receiver.filtered(with_lead(fit_light), 1 / FIT_STEP, chain.shape)[lead:])
+        print(f"spice_step_overshoot_pct = {step_overshoot(steps['step_time'], steps['step_light'], steps['step_chain'], stop):.6g}")
+        print(f"step_overshoot_pct = {step_overshoot(fit_time, fit_light, fit_volts, stop):.6g}")
+        print(f"comparator_rise_mv = {comparator.rise * 1e3:.6g}")
+        print(f"comparator_fall_mv = {comparator.fall * 1e3:.6g}")
+        print(f"comparator_clip_mv = {comparator.clip * 1e3:.6g}")
+        print(f"comparator_tau_rise_ns = {comparator.tau_rise * 1e9:.6g}")
+        print(f"comparator_tau_fall_ns = {comparator.tau_fall * 1e9:.6g}")
+        print(f"comparator_delay_ns = {comparator.delay * 1e9:.6g}")
+        print(f"comparator_fit_rms_ns = {trips['comparator_error'] * 1e9:.6g}")
+        fit_rows = []
+        for index, peak in enumerate(sims.STEP_NA):
+            rise, fall = trips["delays"][2 * index:2 * index + 2]
+            fit_rows.append((peak, rise * 1e9, fall * 1e9))
+        write_csv(folder / "step_delays.csv", "step_na,transistor_rise_delay_ns,transistor_fall_delay_ns", fit_rows)
+
         # large signal and threshold
-        chain, pa_gain, supply, trips = chain_model(run, noise, vdd)
         rise, fall, pa_trip, pa_dark = thresholds(run, chain)
         print(f"model ripple at the comparator: {chain.ripple * 1e3:.3f} mV")
-        print(f"postamp_pole_mhz = {chain.postamp_pole / 1e6:.6g}")
+        print(f"postamp_pole_mhz = {pole / 1e6:.6g}")
         print(f"z_dbohm = {20 * np.log10(abs(noise.tia[0] * pa_gain)):.6g}")
         print(f"pa_gain_dark = {abs(pa_dark):.6g}")
         print(f"pa_gain_trip = {abs(pa_trip):.6g}")
@@ -188,6 +386,18 @@ def main():
         print(f"fall_na = {fall * 1e9:.6g}")
         print(f"ramp_rise_na = {trips['ramp_rise_na']:.6g}")
         print(f"psr10m_db = {20 * np.log10(supply):.6g}")
+
+        # trim step from the two ramps
+        rises, step = trim_step(steps["trim"])
+        print(f"trim_rise_{sims.TRIM_CODES[0]}_na = {rises[0]:.6g}")
+        print(f"trim_rise_{sims.TRIM_CODES[1]}_na = {rises[1]:.6g}")
+        print(f"trim_step_na = {step:.6g}")
+
+        # noise-free decoding peak, then the transistors 1 nA either side of it
+        peak = decode_peak(lambda value: decode_errors(chain, value * 1e-9))
+        print(f"decode_peak_na = {peak:.6g}")
+        links, places = transistor_links(header, netlist, folder, [peak - LINK_MARGIN_NA, peak + LINK_MARGIN_NA])
+        started.update(links)
 
         # bit error rate against peak light, at the corner
         peaks, errors, bits = ber_curve(chain)
@@ -197,7 +407,7 @@ def main():
 
         # false wakes over long dark records, hot, with ripple
         hot_noise = noise_model(runs[HOT], HOT + receiver.KELVIN)[0]
-        hot_chain = chain_model(runs[HOT], hot_noise, vdd)[0]
+        hot_chain = chain_model(runs[HOT], hot_noise, vdd, step_runs[HOT])[0]
         hot_rise = thresholds(runs[HOT], hot_chain)[0]
         rng = np.random.default_rng(SEEDS["dark"])
         dark_bits = DARK_CHUNKS * CHUNK_BITS
@@ -210,7 +420,17 @@ def main():
         print(f"hot_rise_na = {hot_rise * 1e9:.6g}")
         print(f"hot_dark_toggles = {dark[0][3]}")
         print(f"hot_false_wakes = {sum(row[4] for row in dark)}")
-    except (SimulationError, ModelError, OSError) as error:
+
+        # the transistor links, started before the long records
+        wait_all(links)
+        below, above = (sims.read_link(place) for place in places)
+        print(f"link_below_na = {peak - LINK_MARGIN_NA:.6g}")
+        print(f"link_below_errors = {below}")
+        print(f"link_above_na = {peak + LINK_MARGIN_NA:.6g}")
+        print(f"link_above_errors = {above}")
+    except (SimulationError, ModelError, OSError, measure.MeasureError) as error:
+        for process in started.values():
+            process.kill()
         sys.exit(f"model: {error}")
 
 

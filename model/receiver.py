@@ -23,6 +23,56 @@ def two_pole(frequency, gain, natural, quality):
     return gain / (1 + s / quality + s * s)
 
 
+def doublet(frequency, share, tau):
+    """A slow settling tail: the response stands share below its final value until tau."""
+    return 1 - share + share / (1 + 2j * np.pi * frequency * tau)
+
+
+def step_shape(frequency, natural, quality, pole, delay, share, tau):
+    """The chain's normalised linear response as the step fit has it."""
+    return (two_pole(frequency, 1, natural, quality) * one_pole(frequency, 1, pole) * doublet(frequency, share, tau)
+            * np.exp(-2j * np.pi * frequency * delay))
+
+
+def filtered(signal, rate, response):
+    """signal through response(frequency), by the FFT; the caller's record must start with enough lead."""
+    frequency = np.fft.rfftfreq(signal.size, 1 / rate)
+    return np.fft.irfft(np.fft.rfft(signal) * response(frequency), signal.size)
+
+
+def minimize(cost, start, steps, iterations=400):
+    """Nelder-Mead simplex search; returns the best point and its cost."""
+    points = [np.array(start, dtype=float)]
+    for index, step in enumerate(steps):
+        point = np.array(start, dtype=float)
+        point[index] += step
+        points.append(point)
+    values = [cost(point) for point in points]
+    for _ in range(iterations):
+        order = np.argsort(values)
+        points = [points[index] for index in order]
+        values = [values[index] for index in order]
+        centre = np.mean(points[:-1], axis=0)
+        reflected = 2 * centre - points[-1]
+        value = cost(reflected)
+        if value < values[0]:
+            expanded = 3 * centre - 2 * points[-1]
+            expanded_value = cost(expanded)
+            points[-1], values[-1] = (expanded, expanded_value) if expanded_value < value else (reflected, value)
+        elif value < values[-2]:
+            points[-1], values[-1] = reflected, value
+        else:
+            contracted = 0.5 * (centre + points[-1])
+            contracted_value = cost(contracted)
+            if contracted_value < values[-1]:
+                points[-1], values[-1] = contracted, contracted_value
+            else:
+                points = [points[0] + 0.5 * (point - points[0]) for point in points]
+                values = [cost(point) for point in points]
+    best = int(np.argmin(values))
+    return points[best], values[best]
+
+
 def fit_one_pole(frequency, response):
     """Gain and pole of h = gain / (1 + s/p), fitted linearly as h = gain - (s/p) h."""
     scale = frequency[-1]
@@ -165,16 +215,42 @@ def crossing(x, y, level, rising=True, after=0):
     return x[index] + fraction * (x[index + 1] - x[index])
 
 
-def hysteresis(signal, rise, fall, state=False):
-    """Comparator output: set above rise, cleared below fall, held between. Returns the output and its last state."""
-    if fall > rise:
-        raise ModelError("falling trip point above the rising one")
-    high = signal > rise
-    low = signal < fall
-    index = np.where(high | low, np.arange(signal.size), -1)
+def latch(high, low, state=False):
+    """Set where high, cleared where low, held elsewhere; high wins a tie. Returns the output and its last state."""
+    index = np.where(high | low, np.arange(high.size), -1)
     last = np.maximum.accumulate(index)
     output = np.where(last >= 0, high[np.maximum(last, 0)], state)
     return output, bool(output[-1])
+
+
+@dataclass
+class Comparator:
+    """A comparator with its own speed: each trip point has a detector that low-passes the
+    overdrive, clipped at +/- clip, with its own time constant, and the output latches when a
+    detector's output turns positive. The clip makes a large overdrive fast and a small one slow."""
+    rise: float
+    fall: float
+    clip: float
+    tau_rise: float
+    tau_fall: float
+    delay: float = 0.0
+
+    def detectors(self, volts, rate):
+        if self.fall > self.rise:
+            raise ModelError("falling trip point above the rising one")
+        if min(self.clip, self.tau_rise, self.tau_fall) <= 0:
+            raise ModelError("the comparator's clip and time constants must be positive")
+
+        def response(tau):
+            return lambda f: one_pole(f, 1, 1 / (2 * np.pi * tau)) * np.exp(-2j * np.pi * f * self.delay)
+
+        setting = filtered(np.clip(volts - self.rise, -self.clip, self.clip), rate, response(self.tau_rise))
+        clearing = filtered(np.clip(self.fall - volts, -self.clip, self.clip), rate, response(self.tau_fall))
+        return setting > 0, clearing > 0
+
+    def output(self, volts, rate, state=False):
+        """Output for a record whose start is settled (the filters run by the FFT and wrap around)."""
+        return latch(*self.detectors(volts, rate), state)
 
 
 # correlator
@@ -197,29 +273,30 @@ def wake_events(samples, code):
 
 # the chain in time
 
+def large_signal(curve_current, curve_volts, current):
+    """The DC sweep's curve at current, extended straight beyond its ends."""
+    slope_low = (curve_volts[1] - curve_volts[0]) / (curve_current[1] - curve_current[0])
+    slope_high = (curve_volts[-1] - curve_volts[-2]) / (curve_current[-1] - curve_current[-2])
+    result = np.interp(current, curve_current, curve_volts)
+    result = np.where(current < curve_current[0], curve_volts[0] + slope_low * (current - curve_current[0]), result)
+    return np.where(current > curve_current[-1], curve_volts[-1] + slope_high * (current - curve_current[-1]), result)
+
+
 @dataclass
 class Chain:
     """Linear dynamics of the whole chain, then its large-signal curve, then the comparator (a Wiener model)."""
-    tia: tuple
-    postamp_pole: float
+    step: tuple
     curve_current: np.ndarray
     curve_volts: np.ndarray
-    rise: float
-    fall: float
+    comparator: Comparator
     ripple: float
     noise: object
 
     def shape(self, frequency):
-        return two_pole(frequency, 1, *self.tia[1:]) * one_pole(frequency, 1, self.postamp_pole)
+        return step_shape(frequency, *self.step)
 
     def volts(self, current):
-        slope_low = (self.curve_volts[1] - self.curve_volts[0]) / (self.curve_current[1] - self.curve_current[0])
-        slope_high = (self.curve_volts[-1] - self.curve_volts[-2]) / (self.curve_current[-1] - self.curve_current[-2])
-        result = np.interp(current, self.curve_current, self.curve_volts)
-        result = np.where(current < self.curve_current[0],
-                          self.curve_volts[0] + slope_low * (current - self.curve_current[0]), result)
-        return np.where(current > self.curve_current[-1],
-                        self.curve_volts[-1] + slope_high * (current - self.curve_current[-1]), result)
+        return large_signal(self.curve_current, self.curve_volts, current)
 
 
 SAMPLES_PER_BIT = 40
@@ -228,27 +305,33 @@ CLOCK_SAMPLES = 10
 LEAD_BITS = 64
 
 
-def comparator_record(chain, light, rng, start=0, state=False):
-    """Comparator output for one stretch of light (A at SAMPLES_PER_BIT per bit) with noise and ripple.
+def comparator_record(chain, light, rng, start=0, state=False, samples_per_bit=SAMPLES_PER_BIT):
+    """Comparator output for one stretch of light (A at samples_per_bit per bit) with noise and ripple.
 
-    The first LEAD_BITS of light only fill the filter and are dropped from the output."""
-    rate = SAMPLES_PER_BIT * BIT_RATE
+    The first LEAD_BITS of light only fill the filters and are dropped from the output. Without rng
+    the record is noise-free."""
+    rate = samples_per_bit * BIT_RATE
     count = light.size
-    current = light + shaped_noise(rng, count, rate, chain.noise.density)
-    frequency = np.fft.rfftfreq(count, 1 / rate)
-    filtered = np.fft.irfft(np.fft.rfft(current) * chain.shape(frequency), count)
-    lead = LEAD_BITS * SAMPLES_PER_BIT
-    time = (start + np.arange(count - lead)) / rate
+    current = light if rng is None else light + shaped_noise(rng, count, rate, chain.noise.density)
+    lead = LEAD_BITS * samples_per_bit
+    time = (start - lead + np.arange(count)) / rate
     # square ripple through 5 Ohm: its 10 MHz fundamental, 4/pi of the half swing, times the supply gain
-    volts = chain.volts(filtered[lead:]) + chain.ripple * np.sin(2 * np.pi * 10e6 * time)
-    return hysteresis(volts, chain.rise, chain.fall, state)
+    volts = chain.volts(filtered(current, rate, chain.shape)) + chain.ripple * np.sin(2 * np.pi * 10e6 * time)
+    setting, clearing = chain.comparator.detectors(volts, rate)
+    return latch(setting[lead:], clearing[lead:], state)
 
 
-def light_waveform(bits, peak, background=0.0):
-    """Light current for a bit sequence, one sample of each edge halfway (20 ns against 25 ns samples)."""
-    wave = np.repeat(bits.astype(float), SAMPLES_PER_BIT)
-    wave[1:] = np.where(wave[1:] != wave[:-1], 0.5 * (wave[1:] + wave[:-1]), wave[1:])
-    return background + peak * wave
+def light_waveform(bits, peak, background=0.0, samples_per_bit=SAMPLES_PER_BIT, edge=20e-9):
+    """Light current for a bit sequence with linear edges of the given length centred on each bit boundary."""
+    rate = samples_per_bit * BIT_RATE
+    time = (np.arange(bits.size * samples_per_bit) + 0.5) / rate
+    levels = bits.astype(float)
+    boundary = np.rint(time * BIT_RATE).astype(int)
+    distance = time - boundary / BIT_RATE
+    before = levels[np.clip(boundary - 1, 0, bits.size - 1)]
+    after = levels[np.clip(boundary, 0, bits.size - 1)]
+    share = np.clip(0.5 + distance / edge, 0, 1)
+    return background + peak * (before + (after - before) * share)
 
 
 def bit_errors(chain, peak, bits, rng, chunk=100_000):
@@ -264,6 +347,19 @@ def bit_errors(chain, peak, bits, rng, chunk=100_000):
         errors += np.count_nonzero(decided != block[:, None], axis=0)
         previous = block[-LEAD_BITS:]
     return int(errors.min())
+
+
+def link_record(chain, sequence, peak, dark_bits, samples_per_bit):
+    """Noise-free comparator output for a bit sequence after dark_bits of darkness, with one dark bit after it.
+
+    Returns time from the start of the darkness, the output and the light."""
+    bits = np.concatenate([np.zeros(LEAD_BITS + dark_bits, dtype=bool), np.asarray(sequence, dtype=bool),
+                           np.zeros(1, dtype=bool)])
+    light = light_waveform(bits, peak, samples_per_bit=samples_per_bit)
+    output = comparator_record(chain, light, None, samples_per_bit=samples_per_bit)[0]
+    lead = LEAD_BITS * samples_per_bit
+    time = (np.arange(output.size) + 0.5) / (samples_per_bit * BIT_RATE)
+    return time, output, light[lead:]
 
 
 def dark_record(chain, background, bits, rng, code, chunk=100_000):

@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import headroom  # noqa: E402
+import measure  # noqa: E402
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -18,6 +19,21 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 # light ramp for the comparator's trip points, as in the thresh bench
 RAMP_NA = 50
 RAMP_US = 50
+
+# Light steps for the chain's step response and the comparator's speed. The first
+# two stay below the comparator's trip points and give the linear fit.
+STEP_NA = [10, 20, 23, 24, 25, 26, 28, 32, 40, 50]
+LINEAR_STEPS = 2
+STEP_FIRST_US = 5
+STEP_PERIOD_US = 5
+STEP_ON_US = 2.5
+LIGHT_EDGE_NS = 20
+
+# trim codes of the two threshold ramps, trim4 first; the first is the default
+TRIM_CODES = ["10000", "10001"]
+
+# the link's sequence on the transistors, without the correlator and the dark tail
+LINK_END_US = 30
 
 
 class SimulationError(Exception):
@@ -175,6 +191,111 @@ def deck(header, netlist, roles, ends):
     return "\n".join(lines)
 
 
+def includes(header, netlist, title):
+    return [
+        f"* model: {title}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'benches/photodiode.sp'}",
+        f".include {ROOT / 'circuits/wakerx.sp'}",
+    ]
+
+
+def pulse(peak_na, start_us, width_us):
+    """A light pulse whose edges are centred on start and on start plus width."""
+    edge = LIGHT_EDGE_NS / 1e3
+    return (f"pulse(0 {peak_na:g}n {start_us - edge / 2:g}u {LIGHT_EDGE_NS}n {LIGHT_EDGE_NS}n "
+            f"{width_us - edge:g}u 1)")
+
+
+def step_deck(header, netlist, vdd, trim):
+    """Light steps through the whole chain in darkness, then, with trim, a rising light ramp at each trim code."""
+    lines = includes(header, netlist, "light steps and trim ramps of the receiver") + [
+        "vsupply supply 0 dc {vdd}",
+        "rsupply supply vdd 5",
+        "iref vdd iref_source 1u",
+        "rref iref_source iref 5",
+        "xpd in 0 photodiode",
+        "vlight in photo dc 0",
+        "vstep_on step_on 0 dc 1",
+        "vramp_on ramp_on 0 dc 0",
+        f"vramp ramp 0 pwl(0 0 5u 0 {5 + RAMP_US}u {RAMP_NA})",
+        "bramp photo 0 i=v(ramp)*v(ramp_on)*1e-9",
+    ]
+    for index, peak in enumerate(STEP_NA):
+        start = STEP_FIRST_US + index * STEP_PERIOD_US
+        lines.append(f"vstep{index} step{index} 0 {pulse(peak, start, STEP_ON_US)}")
+        lines.append(f"bstep{index} photo 0 i=v(step{index})*v(step_on)")
+    code = TRIM_CODES[0]
+    lines += [f"vtrim{4 - bit} trim{4 - bit} 0 dc {vdd * int(code[bit]):g}" for bit in range(5)]
+    lines += [
+        "xdut vdd vdd vdd vdd 0 iref in out tia_out tia_out trim4 trim3 trim2 trim1 trim0 chain",
+        "cload out 0 10f",
+        ".control",
+        f"tran 2n {STEP_FIRST_US + len(STEP_NA) * STEP_PERIOD_US}u 0 5n",
+        "let light_na = vlight#branch * 1e9",
+        "wrdata steps.dat light_na v(xdut.cmp_p) v(xdut.cmp_n) v(out)",
+    ]
+    if trim:
+        lines += ["alter vstep_on dc=0", "alter vramp_on dc=1"]
+        for code in TRIM_CODES:
+            lines += [f"alter vtrim{4 - bit} dc={vdd * int(code[bit]):g}" for bit in range(5)]
+            lines += [f"tran 20n {5 + RAMP_US}u", f"wrdata trim_{code}.dat v(ramp) v(out)"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def link_deck(header, netlist, peak_na):
+    """The link bench's sequence and ripple at peak_na, without the correlator and the dark tail."""
+    lines = includes(header, netlist, f"the link's sequence at {peak_na:g} nA, noise-free") + [
+        "vsupply supply 0 pulse({vdd-0.025} {vdd+0.025} 0 2n 2n 48n 100n)",
+        "rsupply supply vdd 5",
+        "iref vdd iref_source 1u",
+        "rref iref_source iref 5",
+        "vlight in photo dc 0",
+    ]
+    bits = measure.SEQUENCE
+    for first in range(len(bits)):
+        if bits[first] and (first == 0 or not bits[first - 1]):
+            length = next((index for index in range(first, len(bits)) if not bits[index]), len(bits)) - first
+            start = (measure.FIRST_BIT + first * measure.BIT) * 1e6
+            lines.append(f"ibit{first} photo 0 {pulse(peak_na, start, length * measure.BIT * 1e6)}")
+    lines += [
+        "xpd in 0 photodiode",
+        "xdut vdd 0 iref in out vdd 0 0 0 0 wakerx",
+        "cload out 0 10f",
+        "bhalf half 0 v={vdd/2}",
+        ".control",
+        f"tran 2n {LINK_END_US}u 0 5n",
+        "let light_na = vlight#branch * 1e9",
+        "wrdata link.dat v(out) light_na v(half)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def start_init(folder):
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {osdi / name}" for name in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+
+
+def prepare_steps(folder, header_text, netlist, temperature, vdd, trim):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header_at(header_text, temperature))
+    (folder / "model.sp").write_text(step_deck(folder / "header.spice", netlist, vdd, trim))
+    start_init(folder)
+
+
+def prepare_link(folder, header_text, netlist, peak_na):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header_text)
+    (folder / "model.sp").write_text(link_deck(folder / "header.spice", netlist, peak_na))
+    start_init(folder)
+
+
 def prepare(folder, header_text, netlist, temperature):
     """Write one run's header, probed chain, deck and start-up file into folder."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -184,9 +305,7 @@ def prepare(folder, header_text, netlist, temperature):
     (folder / "header.spice").write_text(header_at(header_text, temperature))
     (folder / "chain_probe.sp").write_text(probed_chain(wakerx))
     (folder / "model.sp").write_text(deck(folder / "header.spice", netlist, groups(found), resistors(found)))
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {osdi / name}" for name in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    start_init(folder)
 
 
 def start(folder):
@@ -298,3 +417,57 @@ def read_run(folder):
         "ramp_chain": ramp[:, 3] - ramp[:, 5],
         "ramp_out": ramp[:, 7],
     }
+
+
+def read_steps(folder, trim):
+    """The light steps, and with trim the ramp of each trim code, as arrays."""
+    folder = Path(folder)
+    steps = read_columns(folder / "steps.dat", 8)
+    result = {
+        "step_time": steps[:, 0],
+        "step_light": steps[:, 1] * 1e-9,
+        "step_chain": steps[:, 3] - steps[:, 5],
+        "step_out": steps[:, 7],
+    }
+    if trim:
+        result["trim"] = {}
+        for code in TRIM_CODES:
+            ramp = read_columns(folder / f"trim_{code}.dat", 4)
+            result["trim"][code] = (ramp[:, 0], ramp[:, 1], ramp[:, 3])
+    return result
+
+
+def link_errors(columns):
+    """Bit errors of the link's sequence, judged as the link bench judges them: a bit is in error
+    if the output is on the wrong side of half anywhere in the second half of the bit."""
+    time, out, light, half = (columns[name] for name in ["time", "out", "light", "half"])
+    end = measure.FIRST_BIT + len(measure.SEQUENCE) * measure.BIT
+    if time[-1] < end:
+        raise SimulationError(f"the link record ends at {time[-1] * 1e6:.2f} us, before the last bit's end")
+    level = 0.5 * max(light)
+    sent = [int(measure.sample(time, light, measure.FIRST_BIT + (bit + 0.5) * measure.BIT) > level)
+            for bit in range(len(measure.SEQUENCE))]
+    if sent != measure.SEQUENCE:
+        raise SimulationError(f"the light sent {sent}, not the sequence {measure.SEQUENCE}")
+    errors = 0
+    position = 0
+    for bit, wanted in enumerate(measure.SEQUENCE):
+        start = measure.FIRST_BIT + (bit + 0.5) * measure.BIT
+        stop = start + 0.5 * measure.BIT
+        while position < len(time) and time[position] < start:
+            position += 1
+        window = range(position, next((index for index in range(position, len(time)) if time[index] > stop), len(time)))
+        if not window:
+            raise SimulationError(f"no sample in bit {bit}")
+        if any((out[index] > half[index]) != bool(wanted) for index in window):
+            errors += 1
+    return errors
+
+
+def read_link(folder):
+    """Bit errors of one transistor link run."""
+    try:
+        columns = measure.read_wrdata(Path(folder) / "link.dat", ["out", "light", "half"])
+    except measure.MeasureError as error:
+        raise SimulationError(str(error)) from None
+    return link_errors(columns)

@@ -37,6 +37,36 @@ def test_two_pole_fit_recovers_natural_frequency_and_q():
     assert (gain, natural, quality) == pytest.approx((9e5, 2.5e6, 0.9), rel=1e-6)
 
 
+def test_step_shape_settles_to_one_and_dips_by_its_tail():
+    frequency = np.array([0.0, 1e3])
+    shape = receiver.step_shape(frequency, 2.5e6, 0.8, 25e6, 5e-9, 0.02, 4e-6)
+    assert abs(shape[0]) == pytest.approx(1.0)
+    assert abs(shape[1]) == pytest.approx(abs(receiver.doublet(np.array([1e3]), 0.02, 4e-6))[0], rel=1e-3)
+    assert abs(receiver.doublet(np.array([1e9]), 0.02, 4e-6))[0] == pytest.approx(0.98, rel=1e-6)
+
+
+def test_filtered_one_pole_reaches_1_less_1_over_e_at_tau():
+    rate, tau = 1e9, 100e-9
+    signal = np.where(np.arange(20000) >= 10000, 1.0, 0.0)
+    out = receiver.filtered(signal, rate, lambda f: receiver.one_pole(f, 1, 1 / (2 * np.pi * tau)))
+    assert out[10000 + 100] == pytest.approx(1 - np.exp(-1), abs=0.01)
+
+
+def test_minimize_finds_a_known_minimum():
+    best, value = receiver.minimize(lambda x: (x[0] - 3) ** 2 + 10 * (x[1] + 1) ** 2, [0, 0], [1, 1], 300)
+    assert best == pytest.approx([3, -1], abs=1e-4)
+    assert value < 1e-8
+
+
+def test_light_waveform_edges_cross_half_on_the_boundary():
+    light = receiver.light_waveform(np.array([0, 1, 1, 0], dtype=bool), 30e-9, samples_per_bit=1000)
+    assert light[999] == pytest.approx(15e-9 - 30e-9 * 0.5e-9 / 20e-9)
+    assert light[1000] == pytest.approx(15e-9 + 30e-9 * 0.5e-9 / 20e-9)
+    assert light[1500] == pytest.approx(30e-9)
+    assert light[2500] == pytest.approx(30e-9)
+    assert light[3011] == 0
+
+
 # noise
 
 def test_white_noise_over_a_known_band():
@@ -89,16 +119,46 @@ def test_crossing_not_found_fails():
         receiver.crossing(np.arange(5.0), np.arange(5.0), 10)
 
 
-def test_hysteresis_holds_between_its_trip_points():
-    signal = np.array([0, 2, 6, 4, 3, 1, 4, 6, 0])
-    output, last = receiver.hysteresis(signal, rise=5, fall=2)
+def test_latch_holds_between_set_and_clear():
+    high = np.array([0, 0, 1, 0, 0, 0, 0, 1, 0], dtype=bool)
+    low = np.array([1, 0, 0, 0, 0, 1, 0, 0, 1], dtype=bool)
+    output, last = receiver.latch(high, low)
     assert output.tolist() == [False, False, True, True, True, False, False, True, False]
     assert last is False
 
 
-def test_hysteresis_with_swapped_trip_points_fails():
+def test_latch_set_wins_a_tie():
+    output, _ = receiver.latch(np.array([True]), np.array([True]))
+    assert output.tolist() == [True]
+
+
+def test_comparator_delay_against_overdrive():
+    # From far below, the rising detector starts at -clip and crosses zero at tau ln(1 + clip/overdrive).
+    rate, clip, tau, delay = 1e9, 0.02, 100e-9, 30e-9
+    comparator = receiver.Comparator(rise=0.05, fall=0.03, clip=clip, tau_rise=tau, tau_fall=tau, delay=delay)
+    for overdrive in (0.002, 0.02):
+        volts = np.full(40000, 0.0)
+        volts[20000:] = 0.05 + overdrive
+        # the filters wrap around, so the record's end reaches its start
+        output, _ = comparator.output(volts, rate)
+        assert not output[19999]
+        expected = tau * np.log(1 + clip / overdrive) + delay
+        assert np.argmax(output[20000:]) / rate == pytest.approx(expected, abs=2e-9)
+
+
+def test_comparator_falls_after_its_own_delay():
+    rate, clip, tau = 1e9, 0.02, 50e-9
+    comparator = receiver.Comparator(rise=0.05, fall=0.03, clip=clip, tau_rise=tau, tau_fall=2 * tau)
+    volts = np.where(np.arange(40000) < 20000, 0.1, 0.0)
+    volts[:5000] = 0.0
+    output, _ = comparator.output(volts, rate)
+    fall = 20000 + np.argmin(output[20000:])
+    assert (fall - 20000) / rate == pytest.approx(2 * tau * np.log(2), abs=2e-9)
+
+
+def test_comparator_with_swapped_trip_points_fails():
     with pytest.raises(receiver.ModelError):
-        receiver.hysteresis(np.zeros(4), rise=1, fall=2)
+        receiver.Comparator(rise=0.03, fall=0.05, clip=0.01, tau_rise=1e-7, tau_fall=1e-7).output(np.zeros(8), 1e9)
 
 
 def test_correlator_wakes_on_15_of_16_and_not_on_14():
@@ -181,3 +241,148 @@ def test_the_bench_fails_without_its_run_folder():
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+# step fit, decoding peak, link errors and trim step
+
+def synthetic_run():
+    frequency = np.geomspace(1e3, 1e8, 101)
+    z_tia = receiver.two_pole(frequency, 9e5, 2.4e6, 0.9)
+    current = np.linspace(0, 80e-9, 81)
+    return {"frequency": frequency, "z_tia": z_tia, "z_chain": z_tia * receiver.one_pole(frequency, 2.6, 25e6),
+            "sweep_current": current, "sweep_chain": 2.0e6 * current}
+
+
+def synthetic_steps(step, comparator=None):
+    """The step bench's record for a chain with the given shape, its curve 2 mV/nA."""
+    rate = 1 / bench.FIT_STEP
+    time = np.arange(0, (sims.STEP_FIRST_US + len(sims.STEP_NA) * sims.STEP_PERIOD_US) * 1e-6, bench.FIT_STEP)
+    light = np.zeros_like(time)
+    for index, peak in enumerate(sims.STEP_NA):
+        on = (sims.STEP_FIRST_US + index * sims.STEP_PERIOD_US) * 1e-6
+        light[(time >= on) & (time < on + sims.STEP_ON_US * 1e-6)] = peak * 1e-9
+    volts = 2.0e6 * receiver.filtered(bench.with_lead(light), rate, lambda f: receiver.step_shape(f, *step))
+    volts = volts[volts.size - time.size:]
+    out = np.zeros_like(time)
+    if comparator is not None:
+        out = 1.2 * comparator.output(bench.with_lead(volts), rate)[0][volts.size - time.size - volts.size:]
+    return {"step_time": time, "step_light": light, "step_chain": volts, "step_out": out}
+
+
+def test_step_fit_recovers_a_known_shape():
+    step = (2.6e6, 0.8, 20e6, 5e-9, 0.015, 3e-6)
+    fitted, error = bench.step_fit(synthetic_run(), synthetic_steps(step), 1.2)
+    assert fitted[0] == pytest.approx(2.6e6, rel=0.02)
+    assert fitted[1] == pytest.approx(0.8, rel=0.02)
+    assert error < 2e-4
+
+
+def test_step_fit_fails_if_the_comparator_trips():
+    steps = synthetic_steps((2.6e6, 0.8, 20e6, 5e-9, 0.015, 3e-6))
+    steps["step_out"][:] = 1.2
+    with pytest.raises(receiver.ModelError):
+        bench.step_fit(synthetic_run(), steps, 1.2)
+
+
+def test_step_delays_are_capped_at_one_bit():
+    time = np.arange(0, 20e-6, 5e-9)
+    high = np.zeros(time.size, dtype=bool)
+    # first step: rise 300 ns after its edge, fall 200 ns after its end; second: rise after 1.5 us
+    high[(time > 5.3e-6) & (time < 7.7e-6)] = True
+    high[(time > 11.5e-6) & (time < 12.6e-6)] = True
+    delays = bench.step_delays(time, high, 3)
+    assert delays[:2] == pytest.approx([300e-9, 200e-9], abs=6e-9)
+    assert delays[2:4] == pytest.approx([1e-6, 100e-9], abs=6e-9)
+    assert delays[4:].tolist() == [1e-6, 1e-6]
+
+
+def test_decode_peak_finds_the_lowest_clean_peak():
+    assert bench.decode_peak(lambda peak: 0 if peak >= 24.37 else 3) == pytest.approx(24.4)
+    assert bench.decode_peak(lambda peak: 0 if peak >= 31.0 else 1) == pytest.approx(31.0)
+
+
+def test_decode_peak_outside_its_search_fails():
+    with pytest.raises(receiver.ModelError):
+        bench.decode_peak(lambda peak: 0)
+    with pytest.raises(receiver.ModelError):
+        bench.decode_peak(lambda peak: 2)
+
+
+def test_model_decoding_peak_of_an_ideal_chain():
+    # A chain with no dynamics and a comparator with only a delay decodes once the peak passes the rising trip point.
+    comparator = receiver.Comparator(rise=0.05012, fall=0.03, clip=1e-3, tau_rise=5e-9, tau_fall=5e-9, delay=100e-9)
+    chain = receiver.Chain(step=(1e9, 0.5, 1e10, 0, 0, 1e-6), curve_current=np.array([0, 1e-6]),
+                           curve_volts=np.array([0, 2.0]), comparator=comparator, ripple=0.0, noise=None)
+    assert bench.decode_peak(lambda peak: bench.decode_errors(chain, peak * 1e-9)) == pytest.approx(25.1)
+
+
+def link_case(tmp_path, name):
+    folder = tmp_path / name
+    folder.mkdir()
+    shutil.copy(CASES / "link" / f"{name}.txt", folder / "link.dat")
+    return folder
+
+
+def test_link_errors_known_answers(tmp_path):
+    assert sims.read_link(link_case(tmp_path, "clean")) == 0
+    assert sims.read_link(link_case(tmp_path, "two_errors")) == 2
+
+
+@pytest.mark.parametrize("name", ["garbled", "short", "wrong_sequence"])
+def test_a_bad_link_record_fails(tmp_path, name):
+    with pytest.raises(sims.SimulationError):
+        sims.read_link(link_case(tmp_path, name))
+
+
+def test_a_missing_link_record_fails(tmp_path):
+    with pytest.raises(sims.SimulationError):
+        sims.read_link(tmp_path)
+
+
+def steps_case(tmp_path):
+    folder = tmp_path / "steps"
+    folder.mkdir()
+    for case in (CASES / "steps").glob("*.txt"):
+        shutil.copy(case, folder / f"{case.stem}.dat")
+    return folder
+
+
+def test_trim_step_from_two_ramps(tmp_path):
+    steps = sims.read_steps(steps_case(tmp_path), trim=True)
+    rises, step = bench.trim_step(steps["trim"])
+    assert rises == pytest.approx([23.75, 24.75])
+    assert step == pytest.approx(1.0)
+    swapped = {sims.TRIM_CODES[0]: steps["trim"][sims.TRIM_CODES[1]], sims.TRIM_CODES[1]: steps["trim"][sims.TRIM_CODES[0]]}
+    assert bench.trim_step(swapped)[1] == pytest.approx(-1.0)
+
+
+def test_a_missing_trim_ramp_fails(tmp_path):
+    folder = steps_case(tmp_path)
+    (folder / f"trim_{sims.TRIM_CODES[1]}.dat").unlink()
+    with pytest.raises(sims.SimulationError):
+        sims.read_steps(folder, trim=True)
+
+
+def test_a_garbled_step_record_fails(tmp_path):
+    folder = steps_case(tmp_path)
+    shutil.copy(CASES / "garbled_sweep.txt", folder / "steps.dat")
+    with pytest.raises(sims.SimulationError):
+        sims.read_steps(folder, trim=False)
+
+
+def test_a_trim_ramp_that_never_trips_fails(tmp_path):
+    steps = sims.read_steps(steps_case(tmp_path), trim=True)
+    time, light, out = steps["trim"][sims.TRIM_CODES[0]]
+    steps["trim"][sims.TRIM_CODES[0]] = (time, light, np.zeros_like(out))
+    with pytest.raises(receiver.ModelError):
+        bench.trim_step(steps["trim"])
+
+
+def test_a_failed_ngspice_run_fails(tmp_path):
+    (tmp_path / "model.log").write_text("Error: no such vector out\n")
+    with pytest.raises(sims.SimulationError):
+        sims.check_run(tmp_path, 0)
+    (tmp_path / "model.log").write_text("No. of Data Rows : 12219\n")
+    with pytest.raises(sims.SimulationError):
+        sims.check_run(tmp_path, 1)
+    sims.check_run(tmp_path, 0)
