@@ -87,15 +87,30 @@ def groups(found):
 
 
 def resistors(found):
-    """R_F (between in and fb) and the two reference filter resistors (into vref_tia and vref_pa)."""
-    wanted = {"r_f": {"in", "fb"}, "r_vref_tia": {"xbias.vref", "vref_tia"}, "r_vref_pa": {"xbias.vref", "vref_pa"}}
-    result = {}
-    for label, ends in wanted.items():
-        matches = [name for name, model, *nets in found if model == "rhigh" and set(nets[:2]) == ends]
+    """R_F (the series chain of rhigh stripes from in to fb) and the two reference filter resistors."""
+    rhigh = [(name, set(nets[:2])) for name, model, *nets in found if model == "rhigh"]
+    result = {"r_f": series_chain(rhigh, "in", "fb")}
+    for label, ends in {"r_vref_tia": {"xbias.vref", "vref_tia"}, "r_vref_pa": {"xbias.vref", "vref_pa"}}.items():
+        matches = [name for name, nets in rhigh if nets == ends]
         if len(matches) != 1:
             raise SimulationError(f"expected one rhigh for {label}, found {len(matches)}")
-        result[label] = matches[0]
+        result[label] = matches
     return result
+
+
+def series_chain(rhigh, start, stop):
+    """The resistors that join start to stop in series, each inner net shared by exactly two of them."""
+    chain, net = [], start
+    while net != stop:
+        touching = [(name, nets) for name, nets in rhigh if net in nets and name not in chain]
+        if len(touching) != 1 or len(chain) > len(rhigh):
+            raise SimulationError(f"no single rhigh chain from {start} to {stop} at net {net}")
+        name, nets = touching[0]
+        chain.append(name)
+        (net,) = nets - {net} or {net}
+        if net != stop and sum(net in other for _, other in rhigh) != 2:
+            raise SimulationError(f"the rhigh chain from {start} to {stop} branches at net {net}")
+    return chain
 
 
 def header_at(text, temperature):
@@ -136,8 +151,9 @@ def deck(header, netlist, roles, ends):
             lines += [f"let sid = {device}[sid]", f"let sfl = {device}[sfl]", f"let gm = {device}[gm]",
                       f'echo "{role} {name} $&sid $&sfl $&gm" >> devices.dat']
     lines.append("echo > resistors.dat")
-    for label, name in ends.items():
-        lines += [f"let rvalue = @n.xdut.{name}.nr1[r_ac]", f'echo "{label} $&rvalue" >> resistors.dat']
+    for label, names in ends.items():
+        total = " + ".join(f"@n.xdut.{name}.nr1[r_ac]" for name in names)
+        lines += [f"let rvalue = {total}", f'echo "{label} $&rvalue" >> resistors.dat']
 
     # transfers: light, reference gate, supply
     lines += [

@@ -386,3 +386,24 @@ def test_a_failed_ngspice_run_fails(tmp_path):
     with pytest.raises(sims.SimulationError):
         sims.check_run(tmp_path, 1)
     sims.check_run(tmp_path, 0)
+
+
+# R_F as a chain of stripes
+STRIPES = [("x3", {"mid2", "fb"}), ("x1", {"in", "mid1"}), ("x2", {"mid1", "mid2"}), ("x9", {"xbias.vref", "vref_tia"})]
+
+
+def test_series_chain_follows_the_stripes_from_in_to_fb():
+    assert sims.series_chain(STRIPES, "in", "fb") == ["x1", "x2", "x3"]
+    assert sims.series_chain(list(reversed(STRIPES)), "fb", "in") == ["x3", "x2", "x1"]
+
+
+def test_series_chain_fails_on_a_branch_or_a_gap():
+    with pytest.raises(sims.SimulationError):
+        sims.series_chain(STRIPES + [("x4", {"mid1", "vss"})], "in", "fb")
+    with pytest.raises(sims.SimulationError):
+        sims.series_chain([stripe for stripe in STRIPES if stripe[0] != "x2"], "in", "fb")
+
+
+def test_resistors_sums_the_chain_and_keeps_one_filter_resistor_each():
+    found = [(name, "rhigh", *sorted(nets), "vss") for name, nets in STRIPES] + [("x8", "rhigh", "xbias.vref", "vref_pa", "vss")]
+    assert sims.resistors(found) == {"r_f": ["x1", "x2", "x3"], "r_vref_tia": ["x9"], "r_vref_pa": ["x8"]}
