@@ -37,7 +37,7 @@ build/gds/core.gds: layout/core.py circuits/core.sp circuits/tia.sp circuits/pos
 
 # layout picture for the docs, committed
 plot: build/gds/core.gds
-	$(VENV)/bin/python layout/plot_core.py build/gds/core.gds doc/core_layout.png
+	$(VENV)/bin/python layout/plot_core.py --gds build/gds/core.gds --out doc/core_layout.png
 
 # the datasheet's curves and table of rows, committed, from the last signoff run of wakerx
 datasheet: $(VENV)/bin/pytest

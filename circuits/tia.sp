@@ -27,6 +27,15 @@ xmdiode mirror mirror vss vss sg13_lv_nmos w=0.3u l=1.8u ng=1 as=0.087p ad=0.087
 xmout out mirror vss vss sg13_lv_nmos w=0.3u l=1.8u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; fast pole, 1.5 uA
 
 * feedback
-xrf fb in vss rhigh w=0.5u l=34.41u b=7 m=1 ; eight 34.4 um stripes, 610 squares in all, 0.9 MOhm
-xcf fb in cap_cmim w=6.2u l=6.2u ; 58 fF C_F, 60 deg margin at tt and 53 at fast on the extracted core
+* R_F is drawn as straight stripes joined in Metal1, because the kit's KLayout
+* LVS deck reads a bent rhigh longer than the PCell draws it.
+xrf1 fb rf1 vss rhigh w=0.5u l=34.92u b=0 m=1 ; 34.92 um so that the eight with their 16 contact heads give 0.907 MOhm at tt
+xrf2 rf1 rf2 vss rhigh w=0.5u l=34.92u b=0 m=1
+xrf3 rf2 rf3 vss rhigh w=0.5u l=34.92u b=0 m=1
+xrf4 rf3 rf4 vss rhigh w=0.5u l=34.92u b=0 m=1
+xrf5 rf4 rf5 vss rhigh w=0.5u l=34.92u b=0 m=1
+xrf6 rf5 rf6 vss rhigh w=0.5u l=34.92u b=0 m=1
+xrf7 rf6 rf7 vss rhigh w=0.5u l=34.92u b=0 m=1
+xrf8 rf7 in vss rhigh w=0.5u l=34.92u b=0 m=1
+xcf fb in cap_cmim w=6.2u l=6.2u ; 58 fF C_F, 57 deg margin at tt and 51 at fast on the extracted core
 .ends tia

@@ -19,7 +19,7 @@ PA = {
     "mbias": ("pmos", 4, 4, 1), "mbleed1": ("pmos", 10, 4, 2), "mbleed2": ("pmos", 10, 4, 2),
     "mload1": ("pmos", 8, 1, 2), "mload2": ("pmos", 8, 1, 2),
 }
-RF = {"w": 0.5, "l": 34.41, "b": 7}
+RF = {"w": 0.5, "l": 34.92, "stripes": 8}
 CF = (6.2, 6.2)
 CAPS = {  # name: (top net, bottom net, w, l)
     "cout": ("tia_out", "vss", 8, 8), "cvref_pa": ("vref_pa", "vss", 6, 6), "cvref_tia": ("vref_tia", "vss", 6, 6),
@@ -293,17 +293,26 @@ def build(out):
     y_spine = 0.8
     base = y_spine + 0.3
 
-    # R_F stands at the left edge, both heads at its foot
-    rf = kit.cell("rhigh", w=RF["w"], l=RF["l"], b=RF["b"])
-    (rx0, ry0), (rx1, ry1) = rf.bounding_box()
-    rf_origin = (snap(0.5 - rx0), snap(y_spine + 1.1 - ry0))
-    top.add(gdstk.Reference(rf, rf_origin))
-    heads = sorted(((box[0][0] + box[1][0]) / 2 + rf_origin[0], (box[0][1] + box[1][1]) / 2 + rf_origin[1])
-                   for box in (polygon.bounding_box() for polygon in rf.polygons
-                               if (polygon.layer, polygon.datatype) == LAYERS["Metal1"]))
-    fb_head, in_head = heads
-    rf_right = rf_origin[0] + rx1
-    rf_top = rf_origin[1] + ry1
+    # R_F stands at the left edge, straight stripes joined head to head, both ends at its foot
+    assert RF["stripes"] % 2 == 0
+    stripe = kit.cell("rhigh", w=RF["w"], l=RF["l"], b=0)
+    (rx0, ry0), (rx1, ry1) = stripe.bounding_box()
+    pads = [polygon.bounding_box() for polygon in stripe.polygons
+            if (polygon.layer, polygon.datatype) == LAYERS["Metal1"]]
+    pads.sort(key=lambda box: box[0][1])
+    pitch = RF["w"] + 0.18
+    ends = []
+    for index in range(RF["stripes"]):
+        origin = (snap(0.5 - rx0 + index * pitch), snap(y_spine + 1.1 - ry0))
+        top.add(gdstk.Reference(stripe, origin))
+        ends.append([(x0 + origin[0], y0 + origin[1], x1 + origin[0], y1 + origin[1])
+                     for (x0, y0), (x1, y1) in pads])
+    for index in range(RF["stripes"] - 1):
+        end = 1 - index % 2
+        left, right = ends[index][end], ends[index + 1][end]
+        draw.box("Metal1", left[0], left[1], right[2], right[3])
+    fb_head, in_head = [((x0 + x1) / 2, (y0 + y1) / 2) for x0, y0, x1, y1 in (ends[0][0], ends[-1][0])]
+    rf_right = snap(0.5 - rx0 + (RF["stripes"] - 1) * pitch) + rx1
 
     # TIA, clear of R_F and C_F on its left
     kind, w, l, ng = TIA["msrc1"]
@@ -404,19 +413,32 @@ def build(out):
     mirror.tracks({"tia_out": [x_out]}, {"tia_out": y_out_track}, ["tia_out", "vss", "mirror"])
     draw.stack(x_mirror, y_mirror, 1, 3)
 
-    # PMOS cascodes
-    nwell_bottom = y_mirror + 0.13 + 0.9
+    # PMOS cascodes, each in its own well on its source
+    # The two wells and the sources' well above are on three nets, so they
+    # keep 1.8 um apart (NW.b1). Each well tie sits on the outer side, next
+    # to the source strip it is joined to. The gate bar keeps 0.5 um clear
+    # of the mirror's, since pc_tia on the mirror node upsets the balance.
     kind, w, l, ng = TIA["mcas1"]
-    y = nwell_bottom + 0.31 + 0.9
+    y = y_mirror + 1.4
     cas_width = width_of(kind, w, l, ng) - 0.31
-    cas1 = Mos(kit, draw, kind, w, l, ng, snap(x_tia - GAP / 2 - cas_width), y)
-    cas2 = Mos(kit, draw, kind, w, l, ng, snap(x_tia + GAP / 2), y)
+    cas_gap = 2 * 0.31 + 1.88
+    cas1 = Mos(kit, draw, kind, w, l, ng, snap(x_tia - cas_gap / 2 - cas_width), y)
+    cas2 = Mos(kit, draw, kind, w, l, ng, snap(x_tia + cas_gap / 2), y)
     x_pc = cas1.x0 - 1.6
     y_pc = cas1.gate_bar(range(ng), "bottom", reach=[x_pc])
     cas2.gate_bar(range(ng), "bottom", reach=[cas1.gates[-1][0]])
     y_cas_out = y + 1.5
-    cas1.tracks({"fold1": [x_fold1], "tia_out": [x_out]}, {"fold1": y + 0.5, "tia_out": y_cas_out}, ["fold1", "tia_out"] * 2)
-    cas2.tracks({"fold2": [x_fold2], "mirror": [x_mirror]}, {"fold2": y + 0.5, "mirror": y_cas_out}, ["fold2", "mirror"] * 2)
+    cas1_strips, cas2_strips = ["fold1", "tia_out"] * 2, ["mirror", "fold2"] * 2
+    cas1.tracks({"fold1": [x_fold1], "tia_out": [x_out]}, {"fold1": y + 0.5, "tia_out": y_cas_out}, cas1_strips)
+    cas2.tracks({"fold2": [x_fold2], "mirror": [x_mirror]}, {"fold2": y + 0.5, "mirror": y_cas_out}, cas2_strips)
+    for device, side, strip in ((cas1, -1, 0), (cas2, 1, -1)):
+        edge = device.x0 if side < 0 else device.x1
+        inner, outer = edge + side * 0.45, edge + side * 0.85
+        draw.box("Activ", inner, device.y0, outer, device.y1)
+        draw.box("Metal1", outer, device.y0, device.strips[strip] - side * 0.08, device.y1)
+        for index in range(5):
+            draw.square("Cont", (inner + outer) / 2, device.y0 + 0.28 + index * 0.36, 0.16)
+        draw.box("NWell", outer + side * 0.25, device.y0 - 0.31, edge, device.y1 + 0.31)
     draw.stack(x_pc, y_pc, 1, 3)
     ports["pc_tia"] = (x_pc, y_pc)
     for x in (x_out, x_mirror):
@@ -430,7 +452,12 @@ def build(out):
     # PMOS folding sources, ABBAABBA about the vdd strips
     kind, w, l, ng = TIA["msrc1"]
     finger = w / ng
-    y = cas1.y1 + 0.18 + 0.3 + 0.72
+    # The sources' well reaches far below their pb_tia gate bars, except over the cascode
+    # wells, so that the bars load the line to vdd and not to the substrate. A bare gap under
+    # the bars added 7 fF to vss and lost 0.7 dB of supply rejection at 10 MHz.
+    nwell_bottom = y_mirror + 0.13 + 0.9
+    nwell_step = (cas1.x0 - 1.1 - 1.85, cas2.x1 + 1.1 + 1.85, cas1.y1 + 0.31 + 1.85)
+    y = nwell_step[2] + 0.31
     strips, fingers = interleave("ABBAABBA", {"A": "fold1", "B": "fold2", "shared": "vdd"})
     src_width = width_of(kind, 2 * w, l, 2 * ng) - 0.31
     src = Mos(kit, draw, kind, 2 * w, l, 2 * ng, snap(x_tia - src_width / 2), y)
@@ -475,7 +502,8 @@ def build(out):
     sheet = (ntap_x0 - 0.6, nwell_bottom - 0.6, ntap_x1 + 0.6, nwell_top + 0.4)
     notch = (cas1.x0 - 0.6, sheet[1], cas2.x1 + 0.6, y_cas_out + 0.45)
     sheet_holes.append((x_pc, y_pc))
-    draw.box("NWell", ntap_x0 - 0.6, nwell_bottom, ntap_x1 + 0.6, nwell_top)
+    draw.sheet("NWell", [(ntap_x0 - 0.6, nwell_bottom, ntap_x1 + 0.6, nwell_top)],
+               [(nwell_step[0], nwell_bottom, nwell_step[1], nwell_step[2])])
     draw.label("Metal1", ntap_x0 + 2.0, y_ntap, "vdd")
     tia_right = max(ntap_x1 + 0.6, tie_right + 0.3)
 
