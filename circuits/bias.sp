@@ -21,15 +21,16 @@ xmsinkp sinkp nref vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58
 xmsinkpc pdiode iref sinkp vss sg13_lv_nmos w=8u l=2u ng=4 as=2.32p ad=2.32p ps=18.32u pd=18.32u ; cascode, copies the reference Vds
 xmpdiode pdiode pdiode vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; unit PMOS diode, 1 uA
 cw_pdiode pdiode vss 5f
+xcpdiode pdiode vdd cap_cmim w=26u l=26u ; 1 pF, holds the diode's Vsg against ripple that its sink and wiring couple in
 
 * PMOS lines
 * The folding sources' gate-drain capacitance (about 20 fF) kicks pb_tia
-* against ground, so the line is bypassed to vdd by ten times the 220 fF it had,
+* against ground, so the line is bypassed to vdd by twenty times the 220 fF it had,
 * and the Vref and nc_pa copies take a line of their own that the kick misses.
 * The resistors on these lines sit in an NWell on vdd. Their 26 fF per 0.8 MOhm
 * to the substrate otherwise pulled the lines away from the rail.
 xrpb_tia pdiode pb_tia vdd rhigh w=0.5u l=68u b=0 m=1 ; 200 kOhm, 1.6 MOhm here slowed start-up by 12 us at slow
-xcpb_tia pb_tia vdd cap_cmim w=36.5u l=36.5u ; 2 pF against the kick
+xcpb_tia pb_tia vdd cap_cmim w=52u l=52u ; 4 pF against the kick, 2 pF left 1 MHz at -22.5 dB under mismatch at slow
 xrpb_ref pdiode pb_ref vdd rhigh w=0.5u l=137u b=0 m=1 ; 0.4 MOhm, 400 kHz corner
 xcpb_ref pb_ref vdd cap_cmim w=26u l=26u ; 1 pF
 
