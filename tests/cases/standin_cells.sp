@@ -25,8 +25,9 @@ efollow out vss in vss 1
 .ends follower
 
 .subckt comparator vdd vss inp inn out pb trim4 trim3 trim2 trim1 trim0
-* ideal 50 mV threshold, then a 5 us RC lag
-bdecide decision vss v={v(vdd) * (0.5 + 0.5 * tanh(2000 * (v(inp) - v(inn) - 0.05)))}
+* ideal threshold of 50 mV at trim code 16 and 2 mV more per code, then a 5 us RC lag
+bcode code vss v={(16 * v(trim4) + 8 * v(trim3) + 4 * v(trim2) + 2 * v(trim1) + v(trim0)) / v(vdd)}
+bdecide decision vss v={v(vdd) * (0.5 + 0.5 * tanh(2000 * (v(inp) - v(inn) - 0.05 - 0.002 * (v(code) - 16))))}
 rlag decision out 5meg
 clag out vss 1p
 .ends comparator
