@@ -18,13 +18,13 @@ etrim1 trim1 0 vdd 0 {floor(code/2) - 2*floor(code/4)}
 etrim0 trim0 0 vdd 0 {code - 2*floor(code/2)}
 
 * light in nA as a voltage. Both ramps start in darkness, so the comparator starts low, and run at
-* 1 nA/us like the thresh bench inside their windows. Each window starts 4 nA or more from the
-* threshold it measures and after 2 us of settling: the chain lags a fast approach, and a jump to 1 nA
-* below the threshold read it 0.27 nA low.
+* 1 nA/us like the thresh bench inside their windows. Each window opens at least 4 nA from the
+* threshold it measures, 2 us after the light gets there, because the chain lags a fast approach.
+* A jump to 1.2 nA below the threshold with 1.5 us to settle read it 0.27 nA low.
 * search: 20 to 27.5 nA, around the 25 nA target
 vsearch search_ramp 0 pwl(0 0 2u 20 4.5u 20 12u 27.5)
-* final: up from 19 to 31 nA for the rising threshold, then down from 25 to 4 nA for the falling one
-vfinal final_ramp 0 pwl(0 0 2u 19 4u 19 16u 31 17u 25 19u 25 40u 4)
+* final: up from 18 to 31 nA for the rising threshold, then down from 25 to 4 nA for the falling one
+vfinal final_ramp 0 pwl(0 0 2u 18 4u 18 17u 31 18u 25 20u 25 41u 4)
 esearch ramp final_part search_ramp 0 {search}
 efinal final_part 0 final_ramp 0 {1 - search}
 blight in 0 i=v(ramp)*1e-9
@@ -75,6 +75,7 @@ while last = 0
   if abs(search_temp - 27) > 0.01
     echo "Error: the search ramp ran at $&search_temp C, not 27 C"
   end
+  * half of the 1.2 V rail
   if search_start > 0.6
     let rise = 20
   else
@@ -127,12 +128,12 @@ end
 alterparam search = 0
 alterparam code = $&trim_code
 reset
-tran 20n 40u
+tran 20n 41u
 meas tran final_rise find v(ramp) when v(out)=v(half) rise=1 td=4u
-meas tran final_fall find v(ramp) when v(out)=v(half) fall=1 td=19u
+meas tran final_fall find v(ramp) when v(out)=v(half) fall=1 td=20u
 
 * An edge within 1 nA of a window's start began before the window, so it is no threshold.
-if final_rise < 20
+if final_rise < 19
   echo "Error: the trimmed rising threshold lies below the final window"
 end
 if final_fall > 24

@@ -2,7 +2,7 @@
 .include benches/photodiode.sp
 .include circuits/wakerx.sp
 
-* start is the window's first light level in nA, code the trim code
+* code is the trim code, start and span the window's first light level and its width in nA
 .param code=16 start=14 span=20
 
 vsupply supply 0 {vdd}
