@@ -13,7 +13,7 @@ SCRIPT = ROOT / "doc" / "plots" / "plots.py"
 sys.path.insert(0, str(SCRIPT.parent))
 import plots  # noqa: E402
 
-PNGS = ["transimpedance", "supply_rejection", "threshold_spread", "link", "sensitivity", "false_wake", "model_noise"]
+PNGS = ["transimpedance", "supply_rejection", "threshold_spread", "link", "sensitivity", "false_wake", "model_noise", "trim_curve"]
 
 
 @pytest.fixture
@@ -33,6 +33,9 @@ def run(tmp_path):
     (spec / "model" / "tt").mkdir(parents=True)
     for name in ["ber.csv", "false_wake.csv", "noise.csv"]:
         shutil.copy(CASES / name, spec / "model" / "tt")
+    for corner in ["tt", "slow", "fast"]:
+        (spec / "trim_curve" / corner).mkdir(parents=True)
+        shutil.copy(CASES / "trim_curve.log", spec / "trim_curve" / corner / "run.log")
     return tmp_path / "wakerx"
 
 
@@ -127,3 +130,17 @@ def test_error_rate_and_bounds():
 def test_stated_rate_must_match_counts():
     with pytest.raises(plots.PlotError, match="differs from its counts"):
         plots.rates(Path("ber.csv"), np.array([214.0]), np.array([20000.0]), np.array([0.0214]), "bits")
+
+
+def test_trim_curve_reads_every_code(run):
+    found = plots.read_log(run / "spec" / "trim_curve" / "tt" / "run.log", [f"rise_code{code}_na" for code in plots.TRIM_CODES])
+    assert found["rise_code0_na"] == pytest.approx(12.5)
+    assert found["rise_code31_na"] == pytest.approx(35.75)
+
+
+def test_trim_curve_fails_on_a_missing_code(run):
+    log = run / "spec" / "trim_curve" / "slow" / "run.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(True) if "code28" not in line))
+    result, _ = draw(run, "trim_curve")
+    assert result.returncode != 0
+    assert "rise_code28_na" in result.stderr

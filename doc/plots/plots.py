@@ -27,6 +27,10 @@ RISE_LIMITS_NA = (12, 40)
 FALL_LIMIT_NA = 4
 BER_LEVEL = 1e-3
 STRETCH_NA = 30
+TRIM_CODES = [0, 4, 8, 12, 16, 20, 24, 28, 31]
+TRIM_DEFAULT = 16
+TRIM_TARGET_NA = 25
+TRIM_WINDOW_NA = 2.5
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 SAMPLE = re.compile(r"^(.+)_sample_(\d+)$")
@@ -339,6 +343,27 @@ def model_noise(run, source):
     return finish(fig, [ax]), f"{len(frequency)} points"
 
 
+def trim_curve(run, source):
+    corners = {}
+    for corner in CORNERS:
+        path = run / "spec" / "trim_curve" / corner / "run.log"
+        if path.parent.is_dir():
+            corners[corner] = read_log(path, [f"rise_code{code}_na" for code in TRIM_CODES])
+    if not corners:
+        raise PlotError(f"{run / 'spec' / 'trim_curve'} holds no corner")
+    fig, (ax,) = figure(f"Rising threshold against the trim code, extracted core, {source}")
+    for corner, found in corners.items():
+        ax.plot(TRIM_CODES, [found[f"rise_code{code}_na"] for code in TRIM_CODES], "o-", label=corner,
+                markersize=3, linewidth=1.2)
+    ax.axhspan(TRIM_TARGET_NA - TRIM_WINDOW_NA, TRIM_TARGET_NA + TRIM_WINDOW_NA, color="tab:green", alpha=0.12,
+               label=f"trimmed window {TRIM_TARGET_NA} +/- {TRIM_WINDOW_NA} nA")
+    ax.axvline(TRIM_DEFAULT, color="0.5", linestyle=":", linewidth=1, label="default code 10000")
+    ax.set_xlabel("Trim code", fontsize=9)
+    ax.set_ylabel("Rising threshold (nA)", fontsize=9)
+    ax.legend(fontsize=7, loc="upper left")
+    return finish(fig, [ax]), f"{len(corners)} corners"
+
+
 PLOTS = {
     "transimpedance": transimpedance,
     "supply_rejection": supply_rejection,
@@ -347,6 +372,7 @@ PLOTS = {
     "sensitivity": sensitivity,
     "false_wake": false_wake,
     "model_noise": model_noise,
+    "trim_curve": trim_curve,
 }
 
 
