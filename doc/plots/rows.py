@@ -21,6 +21,9 @@ def load_rows(config):
 
 def source(figure):
     bench = figure.split(".")[0]
+    # the model bench's own transistor link runs
+    if figure.startswith("model.link_"):
+        return "extracted core"
     return {"model": "model", "rtl": "RTL, Icarus", "flow": "routed layout"}.get(bench, "extracted core")
 
 
@@ -52,10 +55,10 @@ def read_values(path):
 
 
 def cell(row, found):
-    """One corner's figure; a pair for mean -/+ 3 sigma, the worst of an 'at' sweep."""
+    """One corner's figure; a pair for mean -/+ 3 sigma, the worst of an 'at' sweep or of samples that must each hold."""
     if not found:
         return ""
-    if "at" in row:
+    if "at" in row or ("samples" in row and "statistic" not in row):
         found = [max(found) if "max" in row else min(found)]
     return " / ".join(f"{value:.4g}" for value in found)
 
