@@ -12,6 +12,7 @@ Everything runs from the 1.2 V always-on rail, which also feeds the always-on lo
 
    iref (1 uA) --> bias --+-- nb_tia, nb_pa, nb_sf, nc_pa   NMOS gate lines, ground-referenced
                           +-- pb_tia   PMOS gate line, bypassed to vdd
+                          +-- pb_ref   PMOS gate line of the Vref and nc_pa copies, bypassed to vdd
                           +-- pc_tia   PMOS cascode line, filtered to vss
                           +-- pb_pa, pb_cmp   1 uA sinks into local PMOS diodes
                           +-- vref_tia, vref_pa   one Vref, two RC filters
@@ -19,7 +20,7 @@ Everything runs from the 1.2 V always-on rail, which also feeds the always-on lo
    photodiode --> in --> tia --> tia_out --+--> postamp --> pa_p, pa_n --> follower x2 --> cmp_p, cmp_n
    (2 pF, dark)   ^                        |     ^ vref_pa                                      |
                   +--- R_F || C_F <-- fb --+  (joined in wakerx)                                v
-                     code[15:0], clk (4 MHz), rst_n --> correlator <-- out <-- comparator
+                     code[15:0], clk (4 MHz), rst_n --> correlator <-- out <-- comparator <-- trim[4:0]
                                                            |
                                                           wake
 
@@ -40,9 +41,9 @@ postamp      vdd vss inp inn outp outn nb pb nc                                 
 core         vdd vdd_pa vss in vref_tia vref_pa tia_out fb outp outn nb_tia pb_tia pc_tia       25 uA
              nb_pa pb_pa nc_pa
 follower     vdd vss in out nb                                                                  4 uA each
-comparator   vdd vss inp inn out pb                                                             8 uA
-chain        vdd vdd_pa vdd_sf vdd_cmp vss iref in out tia_out fb                               47 uA
-wakerx       vdd vss iref in out                                                                47 uA
+comparator   vdd vss inp inn out pb trim4 trim3 trim2 trim1 trim0                               8 uA
+chain        vdd vdd_pa vdd_sf vdd_cmp vss iref in out tia_out fb trim4 trim3 trim2 trim1 trim0 47 uA
+wakerx       vdd vss iref in out trim4 trim3 trim2 trim1 trim0                                  47 uA
 correlator   clk rst_n din code[15:0] wake                                                      logic
 ============ ================================================================================== ===========
 
@@ -55,14 +56,15 @@ The TIA is a folded cascode.
 An NMOS pair takes ``in`` on one gate (M1) and Vref on the other (M2), with a 12 uA NMOS tail.
 PMOS current sources of 7.5 uA feed the two folding nodes at the pair's drains, PMOS cascodes carry the remaining 1.5 uA of each branch down, and a ground-referenced NMOS mirror closes the load.
 The mirror's diode is on the M2 side and the output is on the M1 side, so the output rises when light pulls ``in`` down.
-R_F (0.9 MOhm of rhigh) with C_F (58 fF) in parallel runs from ``fb`` to ``in``.
+R_F (0.9 MOhm of rhigh, eight straight stripes in series) with C_F (58 fF) in parallel runs from ``fb`` to ``in``.
 In darkness R_F holds ``in`` and the output at Vref.
 
 Folding keeps the pair's drains near vdd, so the pair and the tail have several hundred millivolts of room at every corner, and the output sits at Vref on a ground-referenced NMOS mirror.
 The input pair is 40 um by 2 um a side, so the pair's own offset stays near 0.6 mV and, with the mirror, the TIA's near 1 mV, which keeps the thresholds' room under mismatch at fast.
 
 Rail ripple reaches the TIA in two ways, and both are taken out at their cause.
-The cascode line ``pc_tia`` is filtered to vss (1.6 MOhm and 2 pF, about 50 kHz), so above that corner the cascode gates and the folding nodes stand still against ground, and the pair's gate-drain capacitance couples nothing into ``in`` or ``vref_tia``.
+The folding nodes must stand still against ground, or the pair's gate-drain capacitance couples the ripple into ``in`` and ``vref_tia``, where it cancels only when the photodiode matches the Vref filter's capacitance.
+The cascode line ``pc_tia`` is therefore filtered to vss in two RC sections, each cascode sits in a well on its own source so that no body effect lifts it with the rail, and the sources' gate line ``pb_tia`` has 4 pF to vdd so that the sources' gate-drain capacitance cannot kick it.
 The PMOS sources then see the whole ripple across their drain capacitance and inject the same current into both branches, which only the NMOS mirror can take out again.
 The mirror (W = 0.3 um, L = 1.8 um) is kept short, so its pole lies well above 10 MHz.
 Its diode then sits a little below Vref, and the Vds difference to the output costs about 0.05 mV of offset.
@@ -75,6 +77,7 @@ NMOS gate lines (``nb_*``) are the gate of a W=2u L=4u diode at 1 uA, and ``pb_t
 The post-amplifier and the comparator have their own supply pins and make their PMOS gate lines in a local unit diode, into which the bias sinks 1 uA through a cascoded NMOS unit device.
 Each PMOS gate line then follows the rail of the block that uses it, which keeps one block's ripple out of another and lets the psr bench measure each block's own path.
 ``pc_tia`` biases the TIA's PMOS cascodes from a long PMOS diode through the filter described above.
+The Vref and ``nc_pa`` branches are copies of the PMOS diode on a line of their own (``pb_ref``), away from the kick on ``pb_tia``, and the resistors of the PMOS lines are placed in an NWell on vdd, so that their capacitance to the substrate does not pull the lines away from the rail.
 ``nc_pa`` biases the post-amplifier's NMOS cascodes from a long NMOS diode (W = 0.36 um, L = 18 um) at 1 uA, about 0.2 V above Vref.
 Vref (0.45 to 0.55 V, 0.449 V at fast in a scratch block-level run) comes from a PMOS mirror branch into a ground-referenced NMOS diode, and the TIA's and the post-amplifier's Vref gates each take their own rhigh and MIM filter from that node, with a corner of 40 to 50 kHz at tt.
 A shared filtered node would carry the post-amplifier gate's coupling from ``tia_out`` back into the TIA's reference input.
@@ -94,6 +97,11 @@ Its threshold is a current imbalance dI, a fixed fraction of the reference, and 
 The rhigh sheet cancels in R_deg / R_F and A_pa is a ratio of transconductances, so the input-referred threshold holds over corners when R_deg gm is at least 4.
 Part of dI is switched by the comparator's own output for hysteresis.
 We design for 25 nA rising and 16 nA falling at tt, which leaves room for 3 sigma of mismatch at fast, where R_F is smallest.
+
+The threshold current is a fixed source plus five binary-weighted trim sources of about 19 nA each per LSB, 0.71 nA at the input at tt.
+Each trim source always flows, either through a PMOS diode into the pair's drain (its bit high) or through a PMOS switch to vss (its bit low), so a code change moves no source's current and carries no glitch into the pair.
+The trim pins are static logic levels, and the default code 10000 gives the untrimmed threshold.
+A part is trimmed once at 27 C and 1.2 V by successive approximation on the rising threshold towards 25 nA, keeping the nearer of the last two codes.
 
 Correlator
 ~~~~~~~~~~
@@ -154,27 +162,43 @@ ac        photodiode current to the differential follower outputs               
 loop      Tian probe between tia_out and fb                                             pm_deg, ugf_mhz
 noise     .noise, input-referred, 1 kHz to 2 MHz                                        inoise_na
 thresh    light ramp 0 to 60 nA and back, above the dark current                        rise_na, fall_na, dark_offset_mv
-psr       vdd to the differential follower outputs, whole and one block at a time       psr1m_db, psr10m_db, psr10m_BLOCK_db
+psr       vdd to the differential follower outputs, whole and one block at a time,      psr1m_db, psr10m_db, psr10m_BLOCK_db
+          with the photodiode's capacitance as a parameter
 link      whole chain and correlator in d_cosim, 24 bits, 24 us dark, ripple            bit_errors, wake_us, dark_toggles
 supply    dark transient at 1.2 V                                                       idd_ua
 powerup   10 us supply ramp in darkness                                                 ready_us
 headroom  every MOS device, dark and at 25 nA (command bench)                           vds_margin_mv, vds_margin_lit_mv
-model     block runs at the corner and at 70 C, the model's fit and long records        noise_error_pct, sens_na
+model     block runs and light steps at the corner and at 70 C, the model's fit and     noise_error_pct, sens_na,
+          long records, and the noise-free transistor link 1 nA either side of the      decode_peak_na, link_below_errors,
+          model's decoding peak                                                         link_above_errors, trim_step_na
+trim      30 samples each trimmed by successive approximation at 27 C and 1.2 V, then   trim_code, trim_rise_na, trim_fall_na,
+          read at the corner                                                            trim_end_code
+trim_curve rising threshold at nine codes from 0 to 31                                  rise_codeN_na, span_na
 rtl       the correlator's self-checking testbench in Icarus (no corner)                mismatches, checks, unknowns
 flow      the correlator through ORFS on ihp-sg13g2, timed slow and fast                violations, setup_slack_ns, hold_slack_ns
 ========= ============================================================================= ===================================
 
-The threshold and psr rows also run 30 mismatch samples at each corner, and the headroom and psr rows run at 0 and 70 C with 1.08 and 1.32 V at each corner.
+The threshold, trim and psr rows also run 30 mismatch samples at each corner, the headroom and psr rows run at 0 and 70 C with 1.08 and 1.32 V at each corner, and the psr rows with a 1 pF and a 5 pF photodiode.
+Every row of the specification runs at the default trim code.
 The crossing of ss transistors with bcs passives at 0 C and 1.08 V is a fourth corner of the sign-off, because an own row misses there.
 ``make crossings`` runs each block's shortest benches once at all seven crossings, outside CI.
 
-The core is drawn by ``layout/core.py`` from the kit's PCells (91.6 um by 54.6 um).
+The core is drawn by ``layout/core.py`` from the kit's PCells (91.6 um by 55.0 um).
 ``signoff/core.toml`` (kind analog) judges its DRC, LVS and extraction, an own row on the core with its bias (``core_ac``), our own measurement of LU.b and the wide-metal spacing rules (``layout/kit_rules.py``), and the kit's KLayout LVS deck (``layout/klayout_lvs.py``).
 Every row of ``signoff/wakerx.toml`` simulates the extracted core with the other blocks as schematics.
 The Python model (``model/``) runs its own block simulations through the netlists that signoff hands over, at the corner it is given and at 70 C.
 It fits the TIA's transimpedance and poles, the post-amplifier's pole, the input capacitance seen by the pair's gate, the reference filters' corners, each device group's drain noise and gm, and the comparator's trip points, and it reads the chain's large-signal curve from a DC sweep.
-From those it predicts the input-referred noise, which is held within 15 % of the transistors' .noise at tt, and it runs the chain as a linear filter, a static curve and an ideal comparator with hysteresis over records of 1e5 to 1e6 bits for the bit error rate and false wakes.
+From those it predicts the input-referred noise, which is held within 15 % of the transistors' .noise at tt.
+For time records it fits the chain's response to the transistors' light steps and gives its comparator the transistors' delay against overdrive, then runs the chain as that filter, the static curve and the comparator over records of 1e5 to 1e6 bits for the bit error rate and false wakes.
+At tt it finds its own noise-free decoding peak, and the transistor link run 1 nA below and above it must fail and pass, so the model and the transistors agree within 1 nA on the figure its sensitivity rests on.
+It also reads the trim step from two light ramps at codes 10000 and 10001.
 
 The correlator has a self-checking testbench around its own reference model (``benches/rtl/``), and ``flow/run.py`` takes it through the kit's stock OpenROAD flow at 4 MHz and times the routed result at the slow and fast corners with a 5 % derate.
 
-Four faults are planted, each a patch in ``tests/faults/``: R_F drawn at a quarter of its length (fails the transimpedance row at fast with 110.7 dBOhm, and on a patched copy run with ``signoff sim`` the model reads R_F as 0.238 MOhm against 0.907 MOhm and finds no threshold below 50 nA, so its rows fail too), the comparator's threshold source at twice its width (fails the rising threshold), one missing via in the core (fails LVS in ``signoff/core.toml``), and the correlator's history fed from the first synchroniser flop (fails the logic testbench).
+Five faults are planted, each a patch in ``tests/faults/``:
+
+* R_F's stripes drawn at a quarter of their length, which fails the transimpedance row at fast (110.3 dBOhm). On a patched copy run with ``signoff sim`` at tt the model reads R_F as 0.226 MOhm against 0.905 MOhm and then stops, because its light steps never trip the comparator, so its rows fail too.
+* trim4's two sources drawn at the old single threshold source's size, which fails the rising threshold at fast.
+* trim4's diode and dump switch swapped, so the largest trim source is steered the wrong way, which fails the trimmed rising threshold at slow.
+* One missing via in the core, which fails LVS in ``signoff/core.toml``.
+* The correlator's history fed from the first synchroniser flop, which fails the logic testbench.

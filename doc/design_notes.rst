@@ -41,6 +41,7 @@ With a small Vref filter capacitor the TIA's supply gain at 1 MHz was -29 dB in 
 Ripple reaches ``in`` through the input device's gate-drain capacitance, because the folding nodes follow vdd.
 The same happens on the Vref side, so the TIA's Vref filter now uses 2 pF, equal to the photodiode, and the two couplings largely cancel in the pair.
 The psr bench gives -39.0 dB at 1 MHz at tt.
+That cancellation held only for a 2 pF photodiode, and it was later replaced by removing the ripple at the gates (see "Supply rejection that rested on the photodiode").
 
 Rising threshold at fast with mismatch
 --------------------------------------
@@ -118,6 +119,8 @@ The cascodes take part of the room between the post-amplifier's outputs and its 
 At ss, 70 C, 1.08 V that room is about 0.38 V, and the pair and the cascode each need max(Vdsat, 4 UT) + 50 mV, about 0.18 V.
 With the cascode diode at L = 11 um the pair kept only 126 mV of Vds at fast, with L = 20 um the cascode was 32 mV short at ss, 70 C, 1.08 V, and with wider cascodes (W = 16 um) no diode length cleared both ends.
 L = 18 um splits the room, leaving the pair 1 mV at slow and the cascode 6 mV short at ss, 70 C, 1.08 V (headroom bench at 0 and 70 C, 1.08 and 1.32 V).
+Wider loads with more bleed current gave the stack 25 mV more and met the row, but spread the post-amplifier's 10 MHz supply path under mismatch, so they were not taken.
+The attempts are kept as records in ``signoff/attempts/``, and the row stays open.
 
 Headroom bench on the extracted core
 ------------------------------------
@@ -151,6 +154,7 @@ The specification's row is -20 dB, so these are misses of the 6 dB margin we aim
 Mismatch of the TIA's NMOS mirror turns the folding sources' common-mode ripple current into a signal current at ``tia_out``, so a faster, smaller mirror helps the nominal figure and hurts the spread.
 We tried a mirror of L = 2.8 um (-23.8 dB at tt, before the folding nodes were shielded), 1.8 um (-26.8 dB at tt and -25.4 dB at ss with bcs passives) and 1.5 um (-24.8 dB at ss with bcs passives), and PMOS cascode wells tied to their sources, which made the 1 MHz figure 2 dB worse at slow on the schematic.
 The 1 MHz figure spreads more (sigma about 3 dB), and its mean plus 3 sigma comes within 0.1 dB of -20 dB at slow, so it is the weakest margin the receiver has.
+Once the ripple was stopped at the TIA's gates and the source line was stiffened, the 1 MHz figure at mean plus 3 sigma became -27.8 dB at slow and the 10 MHz figure -26.6 dB, with -25.7 dB left at ss with bcs passives (``signoff run signoff/wakerx.toml``, extracted core).
 
 Model noise read the reference twice
 ------------------------------------
@@ -179,3 +183,86 @@ Sensitivity below the rising threshold
 The model gives 22.7 nA of sensitivity at a bit error rate of 1e-3 at tt, below the 24.3 nA rising threshold that it reads from the same runs (``signoff run signoff/wakerx.toml``, model bench).
 The model's comparator is ideal and instantaneous, and the chain's noise at its input reaches 1.1 nA rms, referred to the input, up to the post-amplifier's pole at 25 MHz (the model's noise and poles at tt, integrated by hand on the same block runs as above), so a bit a little below the threshold still trips it on a noise peak and then holds it through the hysteresis.
 The real comparator is slower and would filter part of that noise, so its sensitivity should lie between the model's figure and the rising threshold.
+The model now follows the transistors in time (see "The model's step response and comparator speed").
+
+Supply rejection that rested on the photodiode
+----------------------------------------------
+
+With a 5 pF photodiode the psr bench gave -15.1 dB at 1 MHz at tt, against -28.8 dB with 2 pF and -37.5 dB with 1 pF.
+These figures, and the node ripples below, come from a scratch copy of the psr bench's run folder at tt with the extracted core, run again in ngspice with its netlist or deck edited, and it is not kept.
+The folding nodes carried the rail at -13.7 dB, because the PMOS cascodes sat in the sources' well on vdd and their body effect lifted their sources with the rail.
+The pair's gate-drain capacitance put that on ``in`` and ``vref_tia`` alike, and the noise gain from ``vref_tia`` grows with the photodiode while the path into ``in`` does not, so the two cancelled only at 2 pF.
+Each cascode now sits in a well on its source, which took the folding nodes to -22.7 dB.
+
+Three more paths were found by holding one node at a time with a large ideal capacitor.
+The folding sources' gate-drain capacitance (about 20 fF) kicked ``pb_tia`` against 370 fF of bypass, and the PMOS diode passed that kick to the Vref copy.
+The rhigh resistors on the PMOS lines have about 26 fF per 0.8 MOhm to the substrate (13 fF seen from one end in an ngspice run of one resistor), which pulled those lines away from the rail.
+And the cascode line, filtered once at 50 kHz, still carried -30 dB at 1 MHz.
+``pb_tia`` now has 4 pF to vdd, the PMOS diode 1 pF, the Vref and ``nc_pa`` copies take a line of their own (``pb_ref``), the cascode line is filtered in two sections, and the resistors of the PMOS lines are placed in an NWell on vdd.
+The psr bench now gives -26.4 dB at 1 MHz at slow with a 5 pF photodiode, its worst case, and -36.7 to -39.9 dB with 2 pF (``signoff run signoff/wakerx.toml``, extracted core).
+
+TIA cascodes out of room in their own wells
+-------------------------------------------
+
+Without body effect the cascodes' Vsg fell, and the folding nodes dropped with it.
+The headroom bench then found xmcas1 33.5 mV short at ss, 70 C, 1.08 V (``signoff sim signoff/wakerx.toml headroom --corner slow --schematic``).
+The cascode line's diode went from W = 1.5 um to 2.5 um, which lowers its Vsg and leaves the sources and cascodes at least 25 mV at slow.
+
+Start-up slowed by the filtered source line
+-------------------------------------------
+
+The first stiff ``pb_tia`` had two 0.8 MOhm sections, and start-up at slow took 46.3 us against 50 us (``signoff sim signoff/wakerx.toml powerup --corner slow --schematic``).
+The line carries the folding sources' 3.4 pF of gate capacitance as well as its bypass, and the PMOS diode slews it with 1 uA, so the TIA's sources stayed weak for 20 us while the photodiode charged through R_F.
+``pb_tia`` went back to one 200 kOhm resistor with the larger capacitor, and the Vref copy's own line to 0.4 MOhm, which gives 30.4 us at slow (``signoff run signoff/wakerx.toml``, extracted core).
+
+Supply rejection lost under the sources' gate bars
+--------------------------------------------------
+
+Once each TIA cascode had its own well, the sources' well first stopped just below the sources, so their ``pb_tia`` gate bars ran over bare substrate for the whole row.
+The line gained 7.3 fF to vss and lost 7 fF to vdd, and the extracted core gave -28.4 dB at 10 MHz against -29.3 dB before (``signoff sim signoff/wakerx.toml psr --corner tt``).
+The sources' well now reaches far below the bars and steps up only over the two cascode wells, keeping 1.8 um from them.
+The cascode gate bar also keeps 0.5 um from the mirror's, because ``pc_tia`` coupling onto the mirror node unbalances the two branches.
+
+R_F in the kit's KLayout LVS
+----------------------------
+
+The kit's KLayout LVS deck reads a bent rhigh's length as its shortest stripe plus its width, so the folded R_F gave 3 mismatches.
+R_F is now eight straight stripes of 34.92 um joined head to head in Metal1, each its own device in ``circuits/tia.sp``.
+With their 16 contact heads they give 0.907 MOhm at tt, as the bent device did (an ngspice operating point of both, scratch deck).
+Both LVS tools now match, and the phase margin at fast fell from 53.2 to 51.0 degrees, 1.8 degrees of it from splitting R_F's distributed capacitance.
+
+Trim sources out of headroom at slow
+------------------------------------
+
+The first steering diodes sat in the vdd well and carried body effect, which pushed up their Vsg.
+At code 11111 at slow that left the trim sources 14 mV short of their headroom guard, or 19 mV to spare with the well on the steer node.
+The diodes now share one well tied to ``drain_p``, their gate and drain, which leaves 91 mV.
+A series stack of unit devices was also tried for the LSB, and its top device sat at 46 mV of Vds, in triode.
+
+Narrow trim sources do not track the tails
+------------------------------------------
+
+Sources 0.5 um wide ran 5.6 % low at slow and 6.3 % high at fast against the old 3 um threshold source, which would have moved the default code's threshold by up to 1.1 nA at fast.
+The sources that are on at code 10000 (the fixed part and trim4) are now 2 um wide, and the default thresholds stay within 0.1 nA of the untrimmed ones (``signoff sim signoff/wakerx.toml thresh --corner C --samples 0``).
+
+Narrow ramps read low after a fast approach
+-------------------------------------------
+
+A trim search window that opened 1.2 nA below the threshold after 1.5 us of settling read 24.20 nA against 24.47 nA from the full ramp.
+Windows that open 4 nA or more below, after 2 us, agree within 0.02 nA, so both trim benches open their windows that way and refuse an edge within 1 nA of a window's start.
+
+The model's step response and comparator speed
+----------------------------------------------
+
+The model's sensitivity sat below its own rising threshold, because its two-pole fit overshot by about 12 % into an ideal comparator that switched at once.
+The model now fits the chain's response to the transistors' light steps (ten steps from 10 to 50 nA, run in the model's own decks), and its comparator clips and low-passes the overdrive with time constants and a delay fitted to the transistors' rise and fall delays, up to one bit.
+At tt the model decodes the link from 24.0 nA, the transistor link misses 12 bits at 23 nA and none at 25 nA, and the sensitivity is 24.7 nA (``signoff run signoff/wakerx.toml``, model bench).
+A fit that also took the ramp and the slow trips near the threshold never converged, because no single clipped one-pole matched both the flat step delays of 200 to 500 ns and the ramp's lag.
+
+The ramp threshold is not the DC threshold
+------------------------------------------
+
+The comparator's first-stage node has a time constant of about 2 us near its trip point.
+A light step held at 22.5 nA tripped the transistors after 14.7 us, and one at 22.0 nA did not trip in 25 us, while the thresh bench's 1 nA/us ramp reads 24.5 nA (scratch runs of the chain at tt before the bias lines were changed, not kept).
+The ramp therefore reads the rising threshold about 2 nA high and the falling threshold low, which errs safe for the 40 nA and 4 nA limits and leaves more than 4 nA to the 12 nA limit.
+The bench is left as it is, and this is still open.

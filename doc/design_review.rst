@@ -23,7 +23,7 @@ First review
      - A pair with a plain PMOS mirror passes supply ripple to the TIA output with a gain near 1, giving -1 to -10 dB at the follower outputs against -20 dB.
      - high
      - Cascoded TIA (now the folded cascode of case 11) with PMOS gate lines bypassed to vdd.
-     - psr rows at every corner: met, worst -28.6 dB at 1 MHz (fast) and -29.2 dB at 10 MHz (slow). See R1.
+     - psr rows at every corner: met, worst -36.7 dB at 1 MHz and -28.5 dB at 10 MHz (both ss with bcs passives). See R1 and R8.
    * - 2
      - The systematic offset of a plain mirror, (vdd - Vsg - Vref) / A0, moves with supply and reaches 14 nA at fast.
      - high
@@ -33,12 +33,12 @@ First review
      - The loop budget left out R_F loading the output and 150 to 200 fF of real load, so bandwidth fell to 1.8 to 2.0 MHz at slow.
      - high
      - 200 fF budgeted on tia_out, pair gm of 146 uS at tt, C_F of 58 fF, R_F of 0.9 MOhm.
-     - bandwidth and phase_margin rows on the extracted core: met, 2.19 MHz at slow and 53.2 deg at fast. See R6.
+     - bandwidth and phase_margin rows on the extracted core: met, 2.31 MHz at slow and 51.0 deg at fast. See R6 and R7.
    * - 4
      - Offsets in volts grow as R_F falls at fast, and the 2 nA dark current lowers both thresholds: falling 2 to 2.9 nA, rising 11.3 nA.
      - high
      - Recentred at 25 nA rising and 16.3 nA falling at tt.
-     - Threshold and 30-sample mismatch rows at every corner: met, 34.6 nA and 8.3 nA at fast. See R3.
+     - Threshold and 30-sample mismatch rows at every corner: met, 36.7 nA and 9.5 nA at fast. See R3.
    * - 5
      - The trip point is dI (R_S + 1/gm) and 1/gm tracks neither rhigh nor R_F; source resistors also drop 0.1 to 0.2 V.
      - medium
@@ -109,12 +109,12 @@ Review of the folded-cascode plan
      - R_F's spread moves the C_F zero by 1.9 to 1, so one C_F hardly gives both 45 deg at fast and 2 MHz at slow.
      - medium
      - Tail of 12 uA, R_F of 0.9 MOhm and C_F of 58 fF.
-     - phase_margin and bandwidth rows on the extracted core: met, 53.2 deg at fast and 2.19 MHz at slow.
+     - phase_margin and bandwidth rows on the extracted core: met, 51.0 deg at fast and 2.31 MHz at slow.
    * - 14
      - 2/gm grows at hot while R_F falls, so the rising threshold at fast plus 3 sigma reaches 38 to 40 nA.
      - medium
      - Recentred at 25 nA rising (as case 4).
-     - threshold_rise_mismatch row: met, 34.6 nA at fast. See R3.
+     - threshold_rise_mismatch row: met, 36.7 nA at fast. See R3.
    * - 15
      - A noise model with only the pair and R_F leaves out the PMOS sources, the NMOS mirror and the Vref filter resistor, and reads 18 to 22 % low.
      - medium
@@ -162,7 +162,7 @@ The first transistor-level receiver was run as CI runs it, its netlists and wave
      - The 10 MHz supply gain passed only because the post-amplifier's path (-18.7 dB alone at fast, through its pair's gate-drain capacitance into ``tia_out``) and the TIA's path cancelled. Mismatch at ff, 0 C, 1.08 V gave -20.8 dB.
      - high
      - NMOS cascodes on the post-amplifier pair with a ground-referenced line ``nc_pa``. The post-amplifier and comparator make their PMOS lines in local diodes fed by current sinks, so each block has its own path. The tuned split of the ``pc_tia`` bypass is gone: the line is filtered to ground, and the TIA mirror is short (L = 1.8 um) to cancel the common-mode current at 10 MHz. The layout keeps the folding nodes away from vdd and ``pb_tia``.
-     - psr bench splits the rail by block: at fast the TIA gives -29.3 dB, the post-amplifier -42 dB, the comparator -56 dB and the followers -62 dB at 10 MHz. psr_10mhz on the extracted core -29.2 to -29.3 dB at every corner (9 dB inside the row), own rows at the supply and temperature ends (worst -28.8 dB) and at mean plus 3 sigma of mismatch (-26.8, -26.2 and -26.9 dB at tt, slow and fast against our -26 dB target, missed at ss with bcs passives with -25.4 dB and at ff, 0 C, 1.08 V with -25.8 dB, both listed in ``signoff/pending``). The -30 dB stretch rows are missed by 0.7 to 1.4 dB at tt, slow and fast, and by 3.1 dB at 1 MHz with ss transistors and bcs passives.
+     - psr bench splits the rail by block: at fast the TIA gives -29.3 dB, the post-amplifier -42 dB, the comparator -56 dB and the followers -62 dB at 10 MHz. psr_10mhz on the extracted core -29.2 to -29.3 dB at every corner (9 dB inside the row), own rows at the supply and temperature ends (worst -28.8 dB) and at mean plus 3 sigma of mismatch (-26.8, -26.2 and -26.9 dB at tt, slow and fast against our -26 dB target, missed at ss with bcs passives with -25.4 dB and at ff, 0 C, 1.08 V with -25.8 dB, both listed in ``signoff/pending``). The -30 dB stretch rows are missed by 0.7 to 1.4 dB at tt, slow and fast, and by 3.1 dB at 1 MHz with ss transistors and bcs passives. After R8 and R9 the 10 MHz figure is -30.0 to -30.2 dB at tt, slow and fast and -28.5 dB at ss with bcs passives, the 1 MHz stretch row is met at every corner, and only psr_10mhz_mismatch at ss with bcs passives (-25.7 dB) stays pending.
    * - R2
      - The comparator's input pair had -16.8 mV of headroom at ss, 70 C, 1.08 V.
      - high
@@ -172,7 +172,7 @@ The first transistor-level receiver was run as CI runs it, its netlists and wave
      - The rising threshold at plus 3 sigma reached 38.3 nA at ff, 70 C, 1.08 V, 1.7 nA from the limit.
      - medium
      - TIA pair at 40 um by 2 um a side. Comparator tails, threshold sources and bias diode on an 8 um by 8 um unit, followers at 12 um by 6 um.
-     - threshold_rise_mismatch on the extracted core: 34.6 nA at fast (8.3 nA falling at minus 3 sigma), and 35.1 nA at ff, 70 C, 1.08 V, the worst crossing (``make crossings``).
+     - threshold_rise_mismatch on the extracted core: 34.6 nA at fast (8.3 nA falling at minus 3 sigma), and 35.1 nA at ff, 70 C, 1.08 V, the worst crossing (``make crossings``). With the drawn core of R7 and the bias lines of R8 it reads 36.7 nA at fast (33.2 nA with the core as a schematic, same seeds), and the crossings were not run again.
    * - R4
      - The dark-toggle count opened 1 us after the last light edge, so a chatter on the final fall went uncounted.
      - medium
@@ -187,7 +187,7 @@ The first transistor-level receiver was run as CI runs it, its netlists and wave
      - C_F was set for a load padded to 200 fF, and the bandwidth at slow was 2.31 MHz.
      - low
      - Sized again on the extracted core. Removing the 95 fF padding and cutting C_F to 47 fF would give 2.90 MHz at slow and 57 deg at fast, but 10 MHz supply gain of -19.3 dB at fast, because the padding filters the ripple current at ``tia_out``. We kept both.
-     - bandwidth row on the extracted core: 2.19 MHz at slow, 2.88 MHz at tt.
+     - bandwidth row on the extracted core: 2.19 MHz at slow, 2.88 MHz at tt, and 2.31 and 2.99 MHz with the straight R_F of R7.
 
 Review of the cascoded post-amplifier plan
 ------------------------------------------
@@ -212,7 +212,7 @@ The revised plan (Architecture, with the cascoded post-amplifier, the current-fe
      - The tails and follower sinks were given no headroom budget, and with a 0.4 V threshold the TIA tail keeps 0.09 V at tt.
      - high
      - None needed. The long-channel NMOS threshold here is near 0.2 V, and the headroom bench reads every tail and sink.
-     - headroom row: 23.3 mV at tt, 1.6 mV at slow, 35.8 mV at fast (post-amplifier pair and cascode are the tightest).
+     - headroom row: 23.3 mV at tt, 1.6 mV at slow, 35.7 mV at fast (post-amplifier pair and cascode are the tightest).
    * - 22
      - Under light the post-amplifier stack is short: at the rising threshold outn falls and the tail rises, about 33 mV short at slow.
      - medium
@@ -233,3 +233,110 @@ The revised plan (Architecture, with the cascoded post-amplifier, the current-fe
      - low
      - The architecture's figures were corrected.
      - startup row: 26.3 us at slow.
+
+Review of the drawn core, measured
+----------------------------------
+
+The landed receiver with the drawn and extracted core was run as CI runs it, its netlists, layout and model were read, and scratch copies of the psr and link benches were run on the extracted core at five corners and with 30 mismatch samples.
+Status is from ``signoff run signoff/wakerx.toml`` and ``signoff run signoff/core.toml`` (2026-12-25), extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R7
+     - The folded R_F (one bent rhigh) gave 3 mismatches in the kit's KLayout LVS, which reads a bent rhigh's length as a stripe plus its width.
+     - high
+     - R_F is eight straight stripes of 34.92 um joined in Metal1, each its own device in ``circuits/tia.sp``, 0.907 MOhm at tt as before. The planted R_F fault shortens every stripe.
+     - klayout_lvs row in ``signoff/core.toml``: 0, and signoff's own LVS matches. Transimpedance 122.6 dBOhm at fast, bandwidth 2.31 MHz at slow, phase margin 51.0 deg at fast. The tia_short_rf fault fails transimpedance at fast (110.3 dBOhm).
+   * - R8
+     - With a 5 pF photodiode the 1 MHz supply gain was -14.2 to -16.7 dB, because ripple reached both pair gates and cancelled only with 2 pF on each side.
+     - high
+     - The PMOS cascodes sit in wells on their sources (their body effect moved the folding nodes by a fifth of the ripple). ``pb_tia`` has 4 pF to vdd against the sources' gate-drain kick, the PMOS diode 1 pF, the Vref and ``nc_pa`` copies a line of their own, the cascode line two RC sections, and the PMOS lines' resistors sit in an NWell on vdd (Design notes, "Supply rejection that rested on the photodiode").
+     - Own rows psr_1mhz_photodiode and psr_10mhz_photodiode at 1 and 5 pF (a ``.param`` of the psr bench swept with ``at``), every corner: met, worst -26.4 dB at 1 MHz (slow, 5 pF) and -28.1 dB at 10 MHz (ss with bcs passives, 5 pF). The per-block split is kept.
+   * - R9
+     - At slow, 30 samples gave -20.0 dB at 1 MHz at mean plus 3 sigma, all from the TIA's rail path.
+     - medium
+     - Mended with R8. The row is now held at -26 dB at all four corners.
+     - psr_1mhz_mismatch at -26 dB: met, -32.1, -27.8, -36.6 and -32.7 dB at tt, slow, fast and ss with bcs passives.
+   * - R10
+     - The post-amplifier's cascode is 5.9 mV short of its headroom guard at ss, 70 C, 1.08 V.
+     - medium
+     - Not mended. A longer or shorter cascode-line diode moves the miss between pair and cascode, and wider loads with more bleed met the row but spread the 10 MHz rejection under mismatch to -24.2 dB. Three attempts are recorded in ``signoff/attempts/``.
+     - headroom_crossings: -5.8 mV at slow, 70 C, 1.08 V, pending with its out_of_reach records. Every specification row holds there.
+   * - R11
+     - The model read 22.7 nA at a bit error rate of 1e-3, below its own rising threshold, because of a 12 % step overshoot into an ideal comparator.
+     - high
+     - The model fits its chain to the transistors' light steps and gives its comparator the transistors' delay against overdrive. Its bench finds its own noise-free decoding peak at tt and runs the noise-free transistor link 1 nA below and above it.
+     - model_link_below and model_link_above at tt: met, 12 bit errors at 23 nA and none at 25 nA around a 24.0 nA peak. Sensitivity 24.7 nA (stretch, met), model_noise 12.6 %.
+   * - R12
+     - Pending rows carried their attempts in prose only.
+     - low
+     - Each attempt is a record in ``signoff/attempts/`` (what changed, the figure, the command), listed in the row's ``out_of_reach``.
+     - headroom_crossings and psr_10mhz_mismatch, the two rows still pending, each list three records. The other rows pending before now pass.
+
+Review of the later modes
+-------------------------
+
+The plan for the trimmed threshold, the ambient-light canceller and the standby mode was read by one fresh reviewer with only the specification, the plan and the README's results, by hand calculation.
+Only the trim is built so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - M1
+     - A standby stay-on time counted from the detection ends before the code for most preamble phases.
+     - high
+     - Every synchronised rising edge re-arms a 24 us hold, and the wake rows run two preamble phases.
+     - Standby is not built.
+   * - M2
+     - With the canceller running, the threshold ramp and the 10 kHz transfer measure the servo.
+     - high
+     - The specification's rows run with the canceller held at its dark point.
+     - The canceller is not built.
+   * - M3
+     - A resistor-fed canceller of 0.45 MOhm cannot supply 1 uA at slow.
+     - high
+     - R_s at most 0.36 MOhm at slow.
+     - The canceller is not built.
+   * - M4
+     - Recovery from a 1 uA light step is slew-limited to about 250 us.
+     - medium
+     - Release raises the transconductor's tail tenfold.
+     - The canceller is not built.
+   * - M5
+     - A 1.5 nA trim step leaves no room in 25 +/- 2.5 nA once the search's step error and the drift to the corners are added.
+     - medium
+     - Five bits of about 0.75 nA (0.71 nA from the transistors at tt, model bench), default code 10000, a search that keeps the nearer of its last two codes, on narrow ramps.
+     - trim_rise, trim_rise_mismatch, trim_fall_mismatch and trim_end_code at tt, slow and fast: met. Worst trimmed rising threshold 22.75 nA at slow (mean minus 3 sigma), falling 14.5 nA at fast, no sample at an end code. The 25 +/- 1.5 nA stretch row is missed at slow (22.75 nA). The drift from 27 C and 1.2 V to slow is about -1.2 nA, twice the -0.56 nA of the case. The trim_msb_swapped fault fails trim_rise at slow.
+
+CPU time
+--------
+
+The trim search and the model's transistor links were budgeted against the 30-minute aim of CI.
+Each figure below is the CPU time of ``signoff sim signoff/wakerx.toml BENCH --corner CORNER``, run alone on this 8-core machine on 2026-12-25 with the extracted core.
+
+============ ========= ============ =========== =================================================================
+Bench        Corner    Wall         CPU         Runs
+============ ========= ============ =========== =================================================================
+trim         tt        1.3 min      8.2 min     the nominal part and 30 samples, each a five-step search and a final ramp
+trim_curve   tt        0.4 min      0.4 min     one deck, nine narrow ramps
+model        tt        7.2 min      9.0 min     block runs and light steps at 27 and 70 C, the two transistor links, long records
+psr          slow      0.7 min      5.0 min     nominal, 1 and 5 pF, the supply and temperature ends, 30 samples twice
+thresh       tt        0.8 min      5.9 min     nominal and 30 samples
+link         tt        1.5 min      1.5 min     53 us with the correlator
+============ ========= ============ =========== =================================================================
+
+The trim bench runs at tt, slow and fast with samples and at the fourth corner without, about 25 CPU-minutes in all. The model bench grew from 5.3 to 9.0 CPU-minutes with its light steps, fits and transistor links, and it is now the longest single run.
+``make signoff``, both configurations with every fault, took 12.5 minutes on 8 cores (85 CPU-minutes).

@@ -6,7 +6,8 @@ It runs from the 1.2 V always-on rail, which also feeds the always-on logic, and
 
 The analog chain is hand-written SPICE in sg13_lv MOS, sized from gm/ID tables that `gmid/sweep.py` builds from ngspice sweeps.
 A folded-cascode TIA with an rhigh feedback resistor holds the photodiode at a ground-referenced Vref, a cascoded post-amplifier compares its output with the same Vref, two source followers shift the difference down, and a comparator with a resistor-set threshold and hysteresis drives a SystemVerilog correlator.
-The TIA and post-amplifier form the cell `core`, which `layout/core.py` draws from the kit's PCells (91.6 um by 54.6 um, 5003 um2).
+The comparator's threshold can be trimmed in 32 steps of about 0.7 nA by a static five-bit code, and the default code 10000 gives the untrimmed threshold.
+The TIA and post-amplifier form the cell `core`, which `layout/core.py` draws from the kit's PCells (91.6 um by 55.0 um, 5042 um2).
 
 ```
  iref 1 uA --> bias --> nb_*, nc_pa, pb_tia, pc_tia, vref_tia, vref_pa; 1 uA sinks into pb_pa, pb_cmp
@@ -14,7 +15,7 @@ The TIA and post-amplifier form the cell `core`, which `layout/core.py` draws fr
  photodiode --> in --> tia --> tia_out --> postamp --> pa_p, pa_n --> followers --> cmp_p, cmp_n
  (2 pF)         ^             |    ^ vref_pa                                            |
                 +-- R_F||C_F -+ fb                                                      v
-                            code[15:0], clk 4 MHz, rst_n --> correlator <-- out <-- comparator
+                            code[15:0], clk 4 MHz, rst_n --> correlator <-- out <-- comparator <-- trim[4:0]
                                                                   |
                                                                  wake
 ```
@@ -27,35 +28,53 @@ Every figure below comes from `signoff run signoff/wakerx.toml` as `make test` r
 The core (TIA and post-amplifier) is simulated from its extracted layout (Magic, capacitance only) and the bias, followers and comparator from their schematics, so the figures are labelled "extracted core".
 Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs passives) and fast (ff, 1.32 V, 70 C, bcs passives).
 Noise is a .noise estimate.
+Every row of the specification runs at the default trim code 10000.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | Differential transimpedance, 10 kHz (dBOhm) | at least 114 | 126.4 | 129.1 | 122.6 |
-| -3 dB bandwidth with the photodiode (MHz) | at least 2 | 2.88 | 2.19 | 3.75 |
-| TIA loop phase margin (deg) | at least 45 | 59.7 | 66.0 | 53.2 |
+| -3 dB bandwidth with the photodiode (MHz) | at least 2 | 2.99 | 2.31 | 3.84 |
+| TIA loop phase margin (deg) | at least 45 | 57.2 | 63.8 | 51.0 |
 | Input-referred noise, 1 kHz to 2 MHz (nA rms) | at most 3 | 0.53 | 0.48 | 0.64 |
-| Rising threshold (nA) | 12 to 40 | 24.5 | 22.0 | 27.0 |
-| Rising threshold, mean -/+ 3 sigma of 30 samples (nA) | 12 to 40 | 18.0 / 29.8 | 16.9 / 26.0 | 17.7 / 34.6 |
-| Falling threshold (nA) | at least 4 | 16.7 | 15.3 | 17.6 |
-| Falling threshold, mean - 3 sigma of 30 samples (nA) | at least 4 | 10.2 | 10.3 | 8.3 |
-| Supply to differential output, 1 MHz (dB) | at most -20 | -28.8 | -29.7 | -28.6 |
-| Supply to differential output, 10 MHz (dB) | at most -20 | -29.3 | -29.2 | -29.2 |
+| Rising threshold (nA) | 12 to 40 | 24.5 | 21.9 | 27.1 |
+| Rising threshold, mean -/+ 3 sigma of 30 samples (nA) | 12 to 40 | 18.2 / 31.4 | 16.7 / 27.4 | 18.5 / 36.7 |
+| Falling threshold (nA) | at least 4 | 16.7 | 15.3 | 17.8 |
+| Falling threshold, mean - 3 sigma of 30 samples (nA) | at least 4 | 10.7 | 10.4 | 9.5 |
+| Supply to differential output, 1 MHz (dB) | at most -20 | -39.2 | -37.8 | -39.9 |
+| Supply to differential output, 10 MHz (dB) | at most -20 | -30.1 | -30.0 | -30.2 |
 | Link: bits in error of 24 | 0 | 0 | 0 | 0 |
 | Link: wake after the code's last bit (us) | -1 to 2 | 0.004 | 0.254 | 0.004 |
 | Link: comparator edges in 24 us of darkness | 0 | 0 | 0 | 0 |
-| Supply current in darkness (uA) | at most 100 | 46.7 | | |
-| Power-up, ready after the 10 us ramp (us) | at most 50 | 17.8 | 26.3 | 10.8 |
-| Least Vds headroom margin (mV, own row) | at least 0 | 23.3 | 1.6 | 35.8 |
-| Supply, 10 MHz, mean + 3 sigma of 30 samples (dB, own row) | at most -26 | -26.8 | -26.2 | -26.9 |
-| Supply, 1 MHz, mean + 3 sigma of 30 samples (dB, own row) | at most -20 | -21.9 | -20.0 | -24.4 |
+| Supply current in darkness (uA) | at most 100 | 47.0 | | |
+| Power-up, ready after the 10 us ramp (us) | at most 50 | 21.1 | 30.4 | 13.2 |
+| Least Vds headroom margin (mV, own row) | at least 0 | 23.3 | 1.6 | 35.7 |
+| Supply, 1 MHz, 1 pF and 5 pF photodiode, worst (dB, own row) | at most -20 | -29.2 | -26.4 | -29.9 |
+| Supply, 10 MHz, 1 pF and 5 pF photodiode, worst (dB, own row) | at most -20 | -29.7 | -29.5 | -29.7 |
+| Supply, 1 MHz, mean + 3 sigma of 30 samples (dB, own row) | at most -26 | -32.1 | -27.8 | -36.6 |
+| Supply, 10 MHz, mean + 3 sigma of 30 samples (dB, own row) | at most -26 | -26.9 | -26.6 | -27.5 |
+
+The trimmed threshold has its own rows.
+Each of 30 mismatch samples is trimmed at 27 C and 1.2 V with the corner's process by a successive-approximation search towards 25 nA, and its thresholds are then read at the corner's own temperature and supply (trim bench).
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Trimmed rising threshold, no mismatch (nA) | 22.5 to 27.5 | 25.2 | 23.5 | 25.4 |
+| Trimmed rising threshold, mean -/+ 3 sigma of 30 samples (nA) | 22.5 to 27.5 | 24.4 / 25.5 | 22.7 / 24.5 | 24.4 / 26.5 |
+| Trimmed falling threshold, mean - 3 sigma of 30 samples (nA) | at least 4 | 16.2 | 16.7 | 14.5 |
+| Samples whose search ends at code 0 or 31 | 0 | 0 | 0 | 0 |
+| Trimmed rising threshold, mean -/+ 3 sigma (nA, stretch) | 23.5 to 26.5 | met | missed, 22.7 | met |
 
 The Python model and the correlator give these figures in the same run.
 
 | Figure | Source | Limit | Value |
 |---|---|---|---|
-| Input-referred noise, model against the transistors' .noise at tt | model | at most 15 % | 12.6 % (0.467 against 0.534 nA) |
-| Peak photocurrent for a bit error rate of 1e-3 at tt (stretch) | model | at most 30 nA | 22.7 nA |
-| False wakes in 1 s of steady light from 0 to 24.9 nA, 70 C, with ripple | model | | none |
+| Input-referred noise, model against the transistors' .noise at tt | model | at most 15 % | 12.6 % (0.464 against 0.531 nA) |
+| Model's noise-free decoding peak at tt | model | | 24.0 nA |
+| Bits in error of 24 on the noise-free transistor link at 23 nA | extracted core | at least 1 | 12 |
+| Bits in error of 24 on the noise-free transistor link at 25 nA | extracted core | 0 | 0 |
+| Peak photocurrent for a bit error rate of 1e-3 at tt (stretch) | model | at most 30 nA | 24.7 nA |
+| Rising threshold per trim code step at tt | extracted core, model bench | | 0.71 nA |
+| False wakes in 1 s of steady light from 0 to 24.7 nA, 70 C, with ripple | model | | none |
 | Correlator cycles that differ from the reference model | RTL, Icarus | 0 | 0 of 41747 |
 | Cycles with an unknown output after reset | RTL, Icarus | 0 | 0 |
 | Routing and antenna violations of the correlator | routed layout | 0 | 0 |
@@ -64,13 +83,13 @@ The Python model and the correlator give these figures in the same run.
 
 The link figures come from the whole transistor circuit and the correlator in ngspice's d_cosim, under 50 mV peak-to-peak 10 MHz supply ripple.
 The sign-off also runs every row at a fourth corner, ss transistors with bcs passives at 0 C and 1.08 V, where every row of the specification is met, and the own headroom and supply rows at 0 and 70 C with 1.08 and 1.32 V.
-The -30 dB stretch rows of supply rejection are missed on the extracted core, by 0.7 to 1.4 dB at tt, slow and fast and by 3.1 dB at 1 MHz at the fourth corner.
-The other crossings of process, supply, temperature and passives are run by `make crossings` and recorded in the Crossings document.
+Two own rows are missed, both tighter than the specification: the post-amplifier's cascode is 5.8 mV short of its headroom guard at ss, 70 C, 1.08 V, and the 10 MHz supply gain at mean plus 3 sigma reaches -25.7 dB against -26 dB at the fourth corner.
+The -30 dB stretch row at 1 MHz is met at every corner, and the one at 10 MHz is missed only at the fourth corner (-28.5 dB).
+The other crossings of process, supply, temperature and passives are run by `make crossings` and recorded in the Crossings document, which predates the straight R_F, the trim and the new bias lines.
 
-The core's own configuration, `signoff/core.toml`, has zero DRC errors and an LVS match, and its own row gives 127.5, 130.3 and 123.7 dBOhm at the post-amplifier outputs (tt, slow, fast, extracted core).
+The core's own configuration, `signoff/core.toml`, has zero DRC errors and an LVS match, the kit's KLayout LVS deck finds no mismatch, and its own row gives 127.5, 130.3 and 123.7 dBOhm at the post-amplifier outputs (tt, slow, fast, extracted core).
 Our own measurement of LU.b gives 5.05 um against 20 um, with no wide-metal spacing violation.
-The kit's KLayout LVS deck reports 3 mismatches on the folded R_F, because it reads a bent rhigh's length differently from the PCell.
-Every row not met is listed in `signoff/pending` with its best figure.
+Every row not met is listed in `signoff/pending` with its best figure and three recorded attempts (`signoff/attempts/`).
 The datasheet (`doc/datasheet.rst`) gives every row at every corner with the main curves.
 
 ## Ports
@@ -81,6 +100,7 @@ The datasheet (`doc/datasheet.rst`) gives every row at every corner with the mai
 | iref | input | 1 uA reference current, sunk by the receiver |
 | in | input | photodiode cathode (anode on vss) |
 | out | output | comparator bit stream, rail to rail, low in darkness |
+| trim4 .. trim0 | input | threshold trim code, static logic levels, trim4 the most significant bit; 10000 is the untrimmed threshold |
 
 The drawn `core` has separate supply pins for the TIA (`vdd`) and the post-amplifier (`vdd_pa`), which the top level joins.
 
@@ -115,6 +135,6 @@ The flow's own `make lvs` is not run: the ihp-sg13g2 platform leaves its KLayout
 | rtl/ | the correlator |
 | flow/ | the correlator's OpenROAD flow settings and the script that runs and times it |
 | gmid/ | gm/ID sweep and look-up |
-| signoff/ | the sign-off configurations (`wakerx.toml`, `core.toml`, `crossings/wakerx.toml`), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (`wakerx.toml`, `core.toml`, `crossings/wakerx.toml`), the locked limits, the pending list and the records of attempts at its rows (`attempts/`) |
 | doc/ | datasheet, architecture, design review, design notes, crossings, the layout picture, and the datasheet's curves with their script (`plots/`) |
 | tests/ | tests of the project's own measurements, their inputs and the ideal stand-in cells (tests/cases/), and the planted faults (tests/faults/) |
