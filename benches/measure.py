@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the link and powerup benches, read from the files that their decks write."""
 
+import bisect
 import os
 import sys
 from pathlib import Path
@@ -66,6 +67,25 @@ def sample(time, values, at):
     raise MeasureError(f"the record ends at {time[-1]:.3g} s, before {at:.3g} s")
 
 
+def bit_errors(time, out, light, half, light_level):
+    """Bits of SEQUENCE in error; the light must cross light_level as the sequence asks."""
+    sent = [int(sample(time, light, FIRST_BIT + (bit + 0.5) * BIT) > light_level) for bit in range(len(SEQUENCE))]
+    if sent != SEQUENCE:
+        raise MeasureError(f"the light sent {sent}, not the sequence {SEQUENCE}")
+
+    # A bit is in error if the comparator shows the wrong level anywhere in the second half of the bit.
+    errors = 0
+    for bit, level in enumerate(SEQUENCE):
+        start = FIRST_BIT + (bit + 0.5) * BIT
+        stop = start + 0.5 * BIT
+        window = range(bisect.bisect_left(time, start), bisect.bisect_right(time, stop))
+        if not window:
+            raise MeasureError(f"no sample in bit {bit}")
+        if any((out[index] > half[index]) != bool(level) for index in window):
+            errors += 1
+    return errors
+
+
 def link(columns):
     time, out, wake, light, half = (columns[name] for name in ["time", "out", "wake", "light", "half"])
     end = FIRST_BIT + len(SEQUENCE) * BIT
@@ -76,20 +96,7 @@ def link(columns):
     if min(wake) < -0.3:
         raise MeasureError("wake was unknown during the run")
 
-    sent = [int(sample(time, light, FIRST_BIT + (bit + 0.5) * BIT) > 25) for bit in range(len(SEQUENCE))]
-    if sent != SEQUENCE:
-        raise MeasureError(f"the light sent {sent}, not the sequence {SEQUENCE}")
-
-    # A bit is in error if the comparator shows the wrong level anywhere in the second half of the bit.
-    errors = 0
-    for bit, level in enumerate(SEQUENCE):
-        start = FIRST_BIT + (bit + 0.5) * BIT
-        stop = start + 0.5 * BIT
-        window = [index for index, moment in enumerate(time) if start <= moment <= stop]
-        if not window:
-            raise MeasureError(f"no sample in bit {bit}")
-        if any((out[index] > half[index]) != bool(level) for index in window):
-            errors += 1
+    errors = bit_errors(time, out, light, half, 25)
 
     rises = crossings(time, wake, 0.5, 0.0, time[-1])
     wake_us = (rises[0] - end) * 1e6 if rises else None

@@ -454,30 +454,15 @@ def read_steps(folder, trim):
 
 
 def link_errors(columns):
-    """Bit errors of the link's sequence, judged as the link bench judges them: a bit is in error
-    if the output is on the wrong side of half anywhere in the second half of the bit."""
+    """Bit errors of the link's sequence, judged as the link bench judges them."""
     time, out, light, half = (columns[name] for name in ["time", "out", "light", "half"])
     end = measure.FIRST_BIT + len(measure.SEQUENCE) * measure.BIT
     if time[-1] < end:
         raise SimulationError(f"the link record ends at {time[-1] * 1e6:.2f} us, before the last bit's end")
-    level = 0.5 * max(light)
-    sent = [int(measure.sample(time, light, measure.FIRST_BIT + (bit + 0.5) * measure.BIT) > level)
-            for bit in range(len(measure.SEQUENCE))]
-    if sent != measure.SEQUENCE:
-        raise SimulationError(f"the light sent {sent}, not the sequence {measure.SEQUENCE}")
-    errors = 0
-    position = 0
-    for bit, wanted in enumerate(measure.SEQUENCE):
-        start = measure.FIRST_BIT + (bit + 0.5) * measure.BIT
-        stop = start + 0.5 * measure.BIT
-        while position < len(time) and time[position] < start:
-            position += 1
-        window = range(position, next((index for index in range(position, len(time)) if time[index] > stop), len(time)))
-        if not window:
-            raise SimulationError(f"no sample in bit {bit}")
-        if any((out[index] > half[index]) != bool(wanted) for index in window):
-            errors += 1
-    return errors
+    try:
+        return measure.bit_errors(time, out, light, half, 0.5 * max(light))
+    except measure.MeasureError as error:
+        raise SimulationError(str(error)) from None
 
 
 def read_link(folder):
