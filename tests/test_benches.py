@@ -24,10 +24,12 @@ THRESHOLD_V = 0.05
 LAG = 5e-6
 
 
-def run_bench(name, tmp_path, cells=STANDIN):
+def run_bench(name, tmp_path, cells=STANDIN, edit=None):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     text = (ROOT / "benches" / f"{name}.sp").read_text()
+    if edit is not None:
+        text = edit(text)
     text = re.sub(r"^\.include (\S+)", lambda match: f".include {ROOT / match.group(1)}", text, flags=re.M)
     title, rest = text.split("\n", 1)
     deck = tmp_path / f"{name}.sp"

@@ -1,14 +1,14 @@
 """The trim search and curve benches on the stand-in cells, whose threshold moves 2 mV per code."""
 
 import re
-import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-STANDIN = ROOT / "tests/cases/standin_cells.sp"
+sys.path.insert(0, str(ROOT / "tests"))
+from test_benches import STANDIN, run_bench  # noqa: E402
 
 # Stand-in rising threshold at code c, above the 0.1 nA dark current: 50 mV + 2 mV (c - 16) over
 # R_F A_POST = 2.5 MOhm, plus the 5 us RC lag times ln 2 on a 1 nA/us ramp. Its falling threshold
@@ -25,19 +25,14 @@ def rise_na(code):
 
 
 def run_deck(name, tmp_path, target=None, cells=STANDIN):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    text = (ROOT / "benches" / f"{name}.sp").read_text()
-    if target is not None:
+    def retarget(text):
+        if target is None:
+            return text
         text, count = re.subn(r"^let target = 25$", f"let target = {target}", text, flags=re.M)
         assert count == 1
-    text = re.sub(r"^\.include (\S+)", lambda match: f".include {ROOT / match.group(1)}", text, flags=re.M)
-    title, rest = text.split("\n", 1)
-    deck = tmp_path / f"{name}.sp"
-    deck.write_text(f"{title}\n.param vdd=1.2\n.include {cells}\n{rest}")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=600)
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, flags=re.M))
-    return {key: float(value) for key, value in figures.items() if re.fullmatch(r"[-+.\deE]+", value)}, result
+        return text
+
+    return run_bench(name, tmp_path, cells=cells, edit=retarget)
 
 
 def test_search_known_answer(tmp_path):
