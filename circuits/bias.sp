@@ -25,11 +25,11 @@ xcpdiode pdiode vdd cap_cmim w=26u l=26u ; 1 pF, holds the diode's Vsg against r
 
 * PMOS lines
 * The folding sources' gate-drain capacitance (about 20 fF) kicks pb_tia
-* against ground, so the line is bypassed to vdd by twenty times the 220 fF it had,
-* and the Vref and nc_pa copies take a line of their own that the kick misses.
+* against ground, so the line has 4 pF to vdd here (150 fF before), and the
+* Vref and nc_pa copies take a line of their own that the kick misses.
 * The resistors on these lines sit in an NWell on vdd. Their 26 fF per 0.8 MOhm
 * to the substrate otherwise pulled the lines away from the rail.
-xrpb_tia pdiode pb_tia vdd rhigh w=0.5u l=68u b=0 m=1 ; 200 kOhm, 1.6 MOhm here slowed start-up by 12 us at slow
+xrpb_tia pdiode pb_tia vdd rhigh w=0.5u l=68u b=0 m=1 ; 200 kOhm, two 0.8 MOhm sections here slowed start-up at slow by 12 us
 xcpb_tia pb_tia vdd cap_cmim w=52u l=52u ; 4 pF against the kick, 2 pF left 1 MHz at -22.5 dB under mismatch at slow
 xrpb_ref pdiode pb_ref vdd rhigh w=0.5u l=137u b=0 m=1 ; 0.4 MOhm, 400 kHz corner
 xcpb_ref pb_ref vdd cap_cmim w=26u l=26u ; 1 pF
