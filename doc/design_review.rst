@@ -172,7 +172,7 @@ The first transistor-level receiver was run as CI runs it, its netlists and wave
      - The rising threshold at plus 3 sigma reached 38.3 nA at ff, 70 C, 1.08 V, 1.7 nA from the limit.
      - medium
      - TIA pair at 40 um by 2 um a side. Comparator tails, threshold sources and bias diode on an 8 um by 8 um unit, followers at 12 um by 6 um.
-     - threshold_rise_mismatch on the extracted core: 34.6 nA at fast (8.3 nA falling at minus 3 sigma), and 35.1 nA at ff, 70 C, 1.08 V, the worst crossing (``make crossings``). With the drawn core of R7 and the bias lines of R8 it reads 36.7 nA at fast (33.2 nA with the core as a schematic, same seeds), and the crossings were not run again.
+     - threshold_rise_mismatch on the extracted core: 34.6 nA at fast (8.3 nA falling at minus 3 sigma), and 35.1 nA at ff, 70 C, 1.08 V, the worst crossing (``make crossings``). With the drawn core of R7 and the bias lines of R8 it reads 36.7 nA at fast (33.2 nA with the core as a schematic, same seeds) and 37.1 nA at ff, 70 C, 1.08 V (``make crossings`` run again), 0.1 nA above the 37 nA aimed at here and 2.9 nA inside the row.
    * - R4
      - The dark-toggle count opened 1 us after the last light edge, so a chatter on the final fall went uncounted.
      - medium
