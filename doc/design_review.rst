@@ -339,4 +339,4 @@ link         tt        1.5 min      1.5 min     53 us with the correlator
 ============ ========= ============ =========== =================================================================
 
 The trim bench runs at tt, slow and fast with samples and at the fourth corner without, about 25 CPU-minutes in all. The model bench grew from 5.3 to 9.0 CPU-minutes with its light steps, fits and transistor links, and it is now the longest single run.
-``make signoff``, both configurations with every fault, took 12.5 minutes on 8 cores (85 CPU-minutes).
+``make signoff``, both configurations with every fault, took 12.5 minutes on 8 cores (85 CPU-minutes), and ``.ci/run`` on a fresh clone with an empty HOME 13.0 minutes (82 CPU-minutes), inside the 30-minute aim.
