@@ -152,6 +152,13 @@ def read_headroom(path):
     return four_ut, values
 
 
+def write_spiceinit(folder):
+    """ngspice's start-up file for a deck run here: one thread and the kit's compiled models."""
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {osdi / name}" for name in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+
+
 def margins(four_ut, values):
     """Least margin and its device, dark and lit."""
     result = {}
@@ -176,9 +183,7 @@ def main():
         circuits = read_subcircuits(netlist.read_text() + (ROOT / "circuits/wakerx.sp").read_text())
         found = devices(circuits, "chain")
         (folder / "headroom.sp").write_text(deck(header, netlist, found))
-        pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-        init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {pdk / name}" for name in OSDI]
-        (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+        write_spiceinit(folder)
         run = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, capture_output=True, text=True)
         (folder / "headroom.log").write_text(run.stdout + run.stderr)
         if run.returncode != 0 or re.search(r"^Error", run.stdout + run.stderr, flags=re.M):

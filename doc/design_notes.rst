@@ -229,13 +229,13 @@ R_F in the kit's KLayout LVS
 The kit's KLayout LVS deck reads a bent rhigh's length as its shortest stripe plus its width, so the folded R_F gave 3 mismatches.
 R_F is now eight straight stripes of 34.92 um joined head to head in Metal1, each its own device in ``circuits/tia.sp``.
 With their 16 contact heads they give 0.907 MOhm at tt, as the bent device did (an ngspice operating point of both, scratch deck).
-Both LVS tools now match, and the phase margin at fast fell from 53.2 to 51.0 degrees, 1.8 degrees of it from splitting R_F's distributed capacitance.
+Both LVS tools now match, and the phase margin at fast fell from 53.2 to 51.0 degrees (``signoff run signoff/wakerx.toml``), 1.8 degrees of it from splitting R_F's distributed capacitance (a scratch run of the loop bench, not kept).
 
 Trim sources out of headroom at slow
 ------------------------------------
 
 The first steering diodes sat in the vdd well and carried body effect, which pushed up their Vsg.
-At code 11111 at slow that left the trim sources 14 mV short of their headroom guard, or 19 mV to spare with the well on the steer node.
+At code 11111 at slow that left the trim sources 14 mV short of their headroom guard, or 19 mV to spare with the well on the steer node (headroom bench at slow on scratch versions of the comparator, not kept).
 The diodes now share one well tied to ``drain_p``, their gate and drain, which leaves 91 mV.
 A series stack of unit devices was also tried for the LSB, and its top device sat at 46 mV of Vds, in triode.
 
@@ -248,7 +248,7 @@ The sources that are on at code 10000 (the fixed part and trim4) are now 2 um wi
 Narrow ramps read low after a fast approach
 -------------------------------------------
 
-A trim search window that opened 1.2 nA below the threshold after 1.5 us of settling read 24.20 nA against 24.47 nA from the full ramp.
+A trim search window that opened 1.2 nA below the threshold after 1.5 us of settling read 24.20 nA against 24.47 nA from the full ramp (scratch versions of the trim bench at tt, not kept).
 Windows that open 4 nA or more below, after 2 us, agree within 0.02 nA, so both trim benches open their windows that way and refuse an edge within 1 nA of a window's start.
 
 The model's step response and comparator speed

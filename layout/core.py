@@ -454,7 +454,7 @@ def build(out):
     finger = w / ng
     # The sources' well reaches far below their pb_tia gate bars, except over the cascode
     # wells, so that the bars load the line to vdd and not to the substrate. A bare gap under
-    # the bars added 7 fF to vss and lost 0.7 dB of supply rejection at 10 MHz.
+    # the bars added 7 fF to vss and lost 0.9 dB of supply rejection at 10 MHz.
     nwell_bottom = y_mirror + 0.13 + 0.9
     nwell_step = (cas1.x0 - 1.1 - 1.85, cas2.x1 + 1.1 + 1.85, cas1.y1 + 0.31 + 1.85)
     y = nwell_step[2] + 0.31

@@ -1,6 +1,5 @@
 """Block runs that give the model its parameters, and the reading of their results."""
 
-import os
 import re
 import subprocess
 import sys
@@ -14,7 +13,6 @@ import headroom  # noqa: E402
 import measure  # noqa: E402
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 # light ramp for the comparator's trip points, as in the thresh bench
 RAMP_NA = 50
@@ -292,24 +290,18 @@ def link_deck(header, netlist, peak_na):
     return "\n".join(lines)
 
 
-def start_init(folder):
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {osdi / name}" for name in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-
-
 def prepare_steps(folder, header_text, netlist, temperature, vdd, trim):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header_at(header_text, temperature))
     (folder / "model.sp").write_text(step_deck(folder / "header.spice", netlist, vdd, trim))
-    start_init(folder)
+    headroom.write_spiceinit(folder)
 
 
 def prepare_link(folder, header_text, netlist, peak_na):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header_text)
     (folder / "model.sp").write_text(link_deck(folder / "header.spice", netlist, peak_na))
-    start_init(folder)
+    headroom.write_spiceinit(folder)
 
 
 def prepare(folder, header_text, netlist, temperature):
@@ -321,7 +313,7 @@ def prepare(folder, header_text, netlist, temperature):
     (folder / "header.spice").write_text(header_at(header_text, temperature))
     (folder / "chain_probe.sp").write_text(probed_chain(wakerx))
     (folder / "model.sp").write_text(deck(folder / "header.spice", netlist, groups(found), resistors(found)))
-    start_init(folder)
+    headroom.write_spiceinit(folder)
 
 
 def start(folder):

@@ -196,12 +196,17 @@ def test_probed_chain_puts_the_source_on_the_reference_gate():
     assert text.rstrip().endswith(".ends chain_probe")
 
 
-def copy_run(tmp_path):
-    folder = tmp_path / "run"
+def copy_cases(tmp_path, name):
+    """A case folder's text files under the .dat names that the readers expect."""
+    folder = tmp_path / name
     folder.mkdir()
-    for case in (CASES / "run").glob("*.txt"):
+    for case in (CASES / name).glob("*.txt"):
         shutil.copy(case, folder / f"{case.stem}.dat")
     return folder
+
+
+def copy_run(tmp_path):
+    return copy_cases(tmp_path, "run")
 
 
 def test_a_complete_run_is_read(tmp_path):
@@ -340,11 +345,7 @@ def test_a_missing_link_record_fails(tmp_path):
 
 
 def steps_case(tmp_path):
-    folder = tmp_path / "steps"
-    folder.mkdir()
-    for case in (CASES / "steps").glob("*.txt"):
-        shutil.copy(case, folder / f"{case.stem}.dat")
-    return folder
+    return copy_cases(tmp_path, "steps")
 
 
 def test_trim_step_from_two_ramps(tmp_path):
