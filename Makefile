@@ -19,11 +19,11 @@ build/gmid/.done: gmid/sweep.py
 	touch $@
 
 # ngspice's d_cosim runs this image in Icarus for the link bench
-rtl: build/rtl/correlator.vvp
+rtl: build/rtl/wakectl.vvp
 
-build/rtl/correlator.vvp: rtl/correlator.sv
+build/rtl/wakectl.vvp: rtl/correlator.sv rtl/release_timer.sv rtl/wakectl.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ $<
+	iverilog -g2012 -Wall -s wakectl -o $@ $^
 
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv $(VENV)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The correlator's testbench in Icarus, with its counts printed for signoff."""
+"""The wakectl testbench in Icarus, with its counts printed for signoff."""
 
 import os
 import re
@@ -10,18 +10,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [
     ROOT / "rtl" / "correlator.sv",
+    ROOT / "rtl" / "release_timer.sv",
+    ROOT / "rtl" / "wakectl.sv",
     ROOT / "benches" / "rtl" / "correlator_model.sv",
-    ROOT / "benches" / "rtl" / "correlator_tb.sv",
+    ROOT / "benches" / "rtl" / "release_timer_model.sv",
+    ROOT / "benches" / "rtl" / "wakectl_tb.sv",
 ]
-TOP = "correlator_tb"
+TOP = "wakectl_tb"
 FIGURES = ("mismatches", "checks", "unknowns")
 
 # generous, only so that a hung simulator fails
 COMPILE_TIMEOUT = 300
 RUN_TIMEOUT = 1800
 
-SUMMARY = re.compile(r"correlator_tb summary: checks=(\d+) mismatches=(\d+) unknowns=(\d+)")
-MISMATCH = re.compile(r"mismatch at .*: expected wake [01xz], got [01xz] \(.+\)")
+SUMMARY = re.compile(r"wakectl_tb summary: checks=(\d+) mismatches=(\d+) unknowns=(\d+)")
+MISMATCH = re.compile(
+    r"mismatch at .*: expected (?:(?:wake|release) [01xz], got [01xz]|\d+ release cycles, got \d+) \(.+\)")
 
 
 class BenchError(Exception):
@@ -75,7 +79,7 @@ def main():
     if not folder:
         raise BenchError("SIGNOFF_DIR is not set")
     folder = Path(folder)
-    image = folder / "correlator_tb.vvp"
+    image = folder / "wakectl_tb.vvp"
 
     run(["iverilog", "-g2012", "-Wall", "-s", TOP, "-o", str(image), *map(str, SOURCES)],
         COMPILE_TIMEOUT, folder / "iverilog.log")

@@ -1,11 +1,11 @@
-# Correlator on IHP SG13G2, for the ORFS Makefile
+# wakectl on IHP SG13G2, for the ORFS Makefile
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
 
-export DESIGN_NAME = correlator
+export DESIGN_NAME = wakectl
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/correlator.sv)
-export SDC_FILE = $(FLOW_DIR)/correlator.sdc
+export VERILOG_FILES = $(addprefix $(abspath $(FLOW_DIR)/../rtl)/,correlator.sv release_timer.sv wakectl.sv)
+export SDC_FILE = $(FLOW_DIR)/wakectl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Floorplan

@@ -1,4 +1,4 @@
-# Worst setup and hold slack of the routed correlator at one corner
+# Worst setup and hold slack of the routed design at one corner
 read_db $::env(FINAL_ODB)
 read_liberty $::env(CORNER_LIB)
 read_sdc $::env(CORNER_SDC)
@@ -13,6 +13,13 @@ set_timing_derate -early 0.95 -net_delay
 # No path at all would leave the worst slack at infinity.
 if { [llength [find_timing_paths -path_delay min_max]] == 0 } {
   error "no constrained path"
+}
+
+# An output that the SDC missed would not be timed at all.
+foreach port [all_outputs] {
+  if { [llength [find_timing_paths -to $port -path_delay max]] == 0 } {
+    error "output [get_full_name $port] has no constrained path"
+  }
 }
 
 set report [open $::env(SLACK_REPORT) w]

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Correlator through the ORFS flow on ihp-sg13g2, timed at its slow and fast corners."""
+"""wakectl through the ORFS flow on ihp-sg13g2, timed at its slow and fast corners."""
 
 import os
 import re
@@ -11,7 +11,7 @@ from pathlib import Path
 
 FLOW_DIR = Path(__file__).resolve().parent
 PLATFORM = "ihp-sg13g2"
-DESIGN = "correlator"
+DESIGN = "wakectl"
 CORNER_LIBS = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
@@ -184,7 +184,7 @@ def time_corner(corner, run_dir, results):
         CORNER_NAME=corner,
         CORNER_LIB=str(Path(os.environ["FLOW_HOME"]) / "platforms" / PLATFORM / "lib"
                        / CORNER_LIBS[corner]),
-        CORNER_SDC=str(FLOW_DIR / "correlator.sdc"),
+        CORNER_SDC=str(FLOW_DIR / f"{DESIGN}.sdc"),
         FINAL_ODB=str(results / "6_final.odb"),
         FINAL_SPEF=str(results / "6_final.spef"),
         SLACK_REPORT=str(report),

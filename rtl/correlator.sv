@@ -1,18 +1,18 @@
 `timescale 1ns / 1ps
 
-// Code correlator behind the comparator. The comparator output is synchronised to the 4 MHz
-// clock and shifted into a 64-sample history, so each 1 Mb/s bit spans four samples. On every
-// clock we compare every fourth sample with the code pins (code[15] is sent first and lines up
-// with s[60]) and set wake once 15 of the 16 agree. Wake then holds until rst_n is asserted.
+// Code correlator behind the comparator. It takes the comparator output already synchronised
+// to the 4 MHz clock and shifts it into a 64-sample history, so each 1 Mb/s bit spans four
+// samples. On every clock we compare every fourth sample with the code pins (code[15] is sent
+// first and lines up with s[60]) and set wake once 15 of the 16 agree. Wake then holds until
+// rst_n is asserted.
 module correlator (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic        din,
+    input  logic        sample,
     input  logic [15:0] code,
     output logic        wake
 );
 
-    logic [1:0]  din_sync;
     logic [63:0] s;
     logic [4:0]  score;
 
@@ -25,13 +25,11 @@ module correlator (
     // Wake is OR-ed rather than set in an if, so an unknown in the history reaches the pin.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            din_sync <= '0;
-            s        <= '0;
-            wake     <= 1'b0;
+            s    <= '0;
+            wake <= 1'b0;
         end else begin
-            din_sync <= {din_sync[0], din};
-            s        <= {s[62:0], din_sync[1]};
-            wake     <= wake | (score >= 5'd15);
+            s    <= {s[62:0], sample};
+            wake <= wake | (score >= 5'd15);
         end
     end
 

@@ -62,6 +62,10 @@ def test_slack_report_of_the_other_corner_fails():
         flow.read_slack_report(CASES / "slow_setup_fast_hold" / "slack_fast.rpt", "slow")
 
 
+def test_timing_reads_the_design_constraints():
+    assert (flow.FLOW_DIR / f"{flow.DESIGN}.sdc").is_file()
+
+
 # Routing reports
 
 def test_drc_report_counts_its_markers():

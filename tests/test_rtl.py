@@ -16,14 +16,16 @@ def read(name):
 
 
 def test_clean_log_gives_its_counts():
-    assert read("clean.log") == {"mismatches": 0, "checks": 41747, "unknowns": 0}
+    assert read("clean.log") == {"mismatches": 0, "checks": 71865, "unknowns": 0}
 
 
 def test_summary_counts_win_over_mismatch_lines():
     assert read("mismatches.log") == {"mismatches": 237, "checks": 12034, "unknowns": 5}
 
 
-@pytest.mark.parametrize("name", ["no_summary.log", "truncated.log", "garbled.log", "empty.log", "duplicated.log"])
+@pytest.mark.parametrize("name", [
+    "no_summary.log", "truncated.log", "garbled.log", "empty.log", "duplicated.log", "other_bench.log",
+    "garbled_mismatch.log"])
 def test_unreadable_log_fails(name):
     with pytest.raises(rtl.BenchError):
         read(name)
@@ -31,7 +33,7 @@ def test_unreadable_log_fails(name):
 
 def test_more_mismatch_lines_than_the_count_fails():
     text = (LOGS / "mismatches.log").read_text().replace("mismatches=237", "mismatches=3")
-    with pytest.raises(rtl.BenchError, match="4 mismatch lines"):
+    with pytest.raises(rtl.BenchError, match="5 mismatch lines"):
         rtl.read_log(text)
 
 

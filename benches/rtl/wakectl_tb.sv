@@ -1,14 +1,17 @@
 `timescale 1ns / 1ps
 
-// Self-checking testbench of the correlator against correlator_model
-module correlator_tb;
+// Self-checking testbench of wakectl against correlator_model and release_timer_model
+module wakectl_tb;
 
     localparam real PERIOD = 250.0;
     localparam int SAMPLES_PER_BIT = 4;
+    localparam int RUN = 80;
     localparam logic [15:0] LINK_CODE = 16'h8769;
     localparam logic [15:0] SPARSE_CODE = 16'h0810;
     localparam logic [15:0] DENSE_CODE = 16'hf7ef;
+    localparam logic [15:0] LONGEST_CODE = 16'h7ffe;
     localparam int RANDOM_TRIALS = 80;
+    localparam int RUN_TRIALS = 60;
     localparam int CYCLE_LIMIT = 200000;
     localparam int SHOWN = 10;
 
@@ -17,10 +20,13 @@ module correlator_tb;
     logic        din = 1'b0;
     logic [15:0] code = LINK_CODE;
     logic        wake;
+    logic        release_out;
     logic        expected_wake;
+    logic        expected_release;
 
-    correlator dut (.clk(clk), .rst_n(rst_n), .din(din), .code(code), .wake(wake));
-    correlator_model model (.clk(clk), .rst_n(rst_n), .din(din), .code(code), .wake(expected_wake));
+    wakectl dut (.clk(clk), .rst_n(rst_n), .din(din), .code(code), .wake(wake), .\release (release_out));
+    correlator_model correlator_model (.clk(clk), .rst_n(rst_n), .din(din), .code(code), .wake(expected_wake));
+    release_timer_model release_timer_model (.clk(clk), .rst_n(rst_n), .din(din), .released(expected_release));
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -28,36 +34,57 @@ module correlator_tb;
     int checks = 0;
     int mismatches = 0;
     int unknowns = 0;
-    bit released = 0;
+    int release_cycles = 0;
+    bit checking = 0;
     int seed = 1013;
 
     // Results
 
-    task automatic report(input logic expected, input logic got, input string label);
+    task automatic report(input string name, input logic expected, input logic got, input string label);
         mismatches++;
         if (mismatches <= SHOWN)
-            $display("mismatch at %0t: expected wake %b, got %b (%s)", $realtime, expected, got, label);
+            $display("mismatch at %0t: expected %s %b, got %b (%s)", $realtime, name, expected, got, label);
     endtask
 
     task automatic expect_wake(input logic expected, input string label);
         if (wake !== expected)
-            report(expected, wake, label);
+            report("wake", expected, wake, label);
     endtask
 
-    // Every cycle, away from both clock edges
+    task automatic expect_release(input logic expected, input string label);
+        if (release_out !== expected)
+            report("release", expected, release_out, label);
+    endtask
+
+    task automatic expect_release_cycles(input int expected, input string label);
+        if (release_cycles != expected) begin
+            mismatches++;
+            if (mismatches <= SHOWN)
+                $display("mismatch at %0t: expected %0d release cycles, got %0d (%s)", $realtime, expected,
+                         release_cycles, label);
+        end
+    endtask
+
+    // Every cycle, away from both clock edges. A cycle counts once, whichever output differs.
     always @(negedge clk) begin
         cycles++;
         if (cycles > CYCLE_LIMIT) begin
-            $display("correlator_tb stopped at the limit of %0d cycles", CYCLE_LIMIT);
+            $display("wakectl_tb stopped at the limit of %0d cycles", CYCLE_LIMIT);
             $finish(0);
         end
 
-        if (released) begin
+        if (checking) begin
             checks++;
-            if ($isunknown(wake))
+            // Icarus 13 gives $isunknown of a concatenation as 1 even when every bit is known,
+            // so each output is tested on its own.
+            if ($isunknown(wake) || $isunknown(release_out))
                 unknowns++;
             if (wake !== expected_wake)
-                report(expected_wake, wake, "model");
+                report("wake", expected_wake, wake, "model");
+            else if (release_out !== expected_release)
+                report("release", expected_release, release_out, "model");
+            if (release_out === 1'b1)
+                release_cycles++;
         end
     end
 
@@ -134,7 +161,10 @@ module correlator_tb;
     task automatic pulse_reset(input real offset, input real width);
         @(posedge clk);
         #(offset) rst_n = 1'b0;
-        #(width / 2) expect_wake(1'b0, "wake during reset");
+        #(width / 2) begin
+            expect_wake(1'b0, "wake during reset");
+            expect_release(1'b0, "release during reset");
+        end
         #(width / 2) rst_n = 1'b1;
     endtask
 
@@ -258,6 +288,118 @@ module correlator_tb;
         #(1.0) expect_wake(1'b0, "wake after a long reset");
     endtask
 
+    // Release timer
+
+    // A run of ones at one phase, then darkness. Release stays high for every sample
+    // of the run past the 79th.
+    task automatic run_of_ones(input int length, input real phase, input string label);
+        pulse_reset(pick_phase(), 2.0);
+        add_level(0, 4);
+        add_level(1, length);
+        add_level(0, 8);
+        release_cycles = 0;
+        play(phase);
+        expect_release_cycles(length >= RUN ? length - RUN + 1 : 0, label);
+        expect_release(1'b0, label);
+    endtask
+
+    // Runs split by short gaps of darkness, whose count must start again after each gap
+    task automatic split_runs(input int first, input int gap, input int second, input string label);
+        pulse_reset(pick_phase(), 2.0);
+        add_level(0, 4);
+        add_level(1, first);
+        add_level(0, gap);
+        add_level(1, second);
+        add_level(0, 8);
+        release_cycles = 0;
+        play(60.0);
+        expect_release_cycles((first >= RUN ? first - RUN + 1 : 0) + (second >= RUN ? second - RUN + 1 : 0),
+                              label);
+    endtask
+
+    // A run of leading plus trailing ones, with a reset pulse of width ns that starts
+    // 100 ns after the clock edge of the last leading sample
+    task automatic reset_in_run(input int leading, input int trailing, input real width);
+        pulse_reset(pick_phase(), 2.0);
+        add_level(0, 4);
+        add_level(1, leading + trailing);
+        add_level(0, 8);
+        fork
+            play(60.0);
+            begin
+                repeat (4 + leading) @(posedge clk);
+                #(100.0) rst_n = 1'b0;
+                #(width / 2) expect_release(1'b0, "release during a reset in a run");
+                #(width / 2) rst_n = 1'b1;
+            end
+        join
+    endtask
+
+    task automatic runs();
+        int lengths[] = '{1, 2, 3, 14, 56, 77, 78, 79, 80, 81, 82, 83, 120, 400};
+
+        foreach (lengths[index]) begin
+            run_of_ones(lengths[index], 60.0, "run of ones");
+            run_of_ones(lengths[index], 0.1, "run of ones, changes just after the edge");
+            run_of_ones(lengths[index], 249.9, "run of ones, changes just before the edge");
+        end
+
+        for (int gap = 1; gap <= 3; gap++) begin
+            split_runs(79, gap, 79, "two runs of 79");
+            split_runs(79, gap, 80, "runs of 79 and 80");
+            split_runs(80, gap, 79, "runs of 80 and 79");
+            split_runs(120, gap, 100, "runs of 120 and 100");
+        end
+
+        // The code with the most ones in a row holds 56 samples of light, so it wakes and never releases.
+        @(posedge clk);
+        #(40.0) code = LONGEST_CODE;
+        for (int alignment = 0; alignment < SAMPLES_PER_BIT; alignment++) begin
+            send(code, alignment, -1, 100.0, 1'b1, "longest code");
+            expect_release(1'b0, "longest code");
+        end
+        @(posedge clk);
+        #(40.0) code = LINK_CODE;
+
+        // Release set before the reset, and a count that must start again after it
+        foreach (lengths[index]) begin
+            release_cycles = 0;
+            reset_in_run(60, 60, 2.0);
+            expect_release_cycles(0, "runs of 60 and 60 split by a reset");
+            reset_in_run(lengths[index], 100, 1.0 + pick(0, 600));
+            reset_in_run(100, lengths[index], 1.0 + pick(0, 600));
+        end
+    endtask
+
+    // Random runs of light around the release length, with random resets
+    task automatic random_run_trial();
+        int segments;
+        int length;
+
+        pulse_reset(pick_phase(), 1.0 + pick(0, 600));
+        segments = pick(2, 6);
+        for (int segment = 0; segment < segments; segment++)
+            case (pick(0, 3))
+                0: add_level(1, pick(RUN - 4, RUN + 4));
+                1: add_level(1, pick(1, 200));
+                2: add_level(0, pick(1, 6));
+                default: add_noise(pick(4, 16));
+            endcase
+
+        length = wave.size();
+        fork
+            if (pick(0, 3) == 0)
+                play_near_edges();
+            else
+                play(pick_phase());
+            if (pick(0, 1) == 0) begin
+                repeat (pick(1, length - 1)) @(posedge clk);
+                #(pick_phase()) rst_n = 1'b0;
+                #(1.0 + pick(0, 400)) rst_n = 1'b1;
+            end
+        join
+    endtask
+
     // Random streams, codes and resets
     task automatic random_trial();
         int segments;
@@ -277,10 +419,11 @@ module correlator_tb;
 
         segments = pick(3, 8);
         for (int segment = 0; segment < segments; segment++)
-            case (pick(0, 4))
+            case (pick(0, 5))
                 0: add_noise(pick(16, 64));
                 1: add_bits(pick(0, 65535), pick(3, 15), 0);
                 2: add_level(pick(0, 1), pick(4, 40));
+                3: add_level(1, pick(RUN - 8, RUN + 40));
                 default: begin
                     add_level(0, pick(0, 3));
                     add_bits(code ^ with_ones(pick(0, 2)), 15, 0, pick(-4, 3));
@@ -309,16 +452,18 @@ module correlator_tb;
         #(1.0) rst_n = 1'b0;
         repeat (2) @(posedge clk);
         #(70.0) rst_n = 1'b1;
-        released = 1;
+        checking = 1;
 
         alignments();
         phases();
         sparse_and_dense();
         resets();
+        runs();
         repeat (RANDOM_TRIALS) random_trial();
+        repeat (RUN_TRIALS) random_run_trial();
 
         repeat (2) @(posedge clk);
-        $display("correlator_tb summary: checks=%0d mismatches=%0d unknowns=%0d", checks, mismatches, unknowns);
+        $display("wakectl_tb summary: checks=%0d mismatches=%0d unknowns=%0d", checks, mismatches, unknowns);
         $finish(0);
     end
 

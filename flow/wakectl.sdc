@@ -6,9 +6,10 @@ set data_inputs [get_ports {din code[*]}]
 set_driving_cell -lib_cell sg13g2_buf_4 $data_inputs
 set_input_delay -clock clk -max 25 $data_inputs
 set_input_delay -clock clk -min 0 $data_inputs
-set_load 0.01 [get_ports wake]
-set_output_delay -clock clk -max 25 [get_ports wake]
-set_output_delay -clock clk -min 0 [get_ports wake]
+set outputs [get_ports {wake release}]
+set_load 0.01 $outputs
+set_output_delay -clock clk -max 25 $outputs
+set_output_delay -clock clk -min 0 $outputs
 
 # rst_n is asserted and released with no relation to clk, so it gets a bound on
 # its own delay in place of a recovery and removal check against the clock.
