@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Headroom of every MOS device in the receiver, dark and lit, on the netlists that signoff hands over."""
+"""Headroom of every MOS device in the receiver, dark, lit and cancelling light, on the netlists that signoff hands over."""
 
 import os
 import re
@@ -16,14 +16,29 @@ GUARD = 0.05
 
 # The lit run holds the linear chain at the nominal rising threshold, where a
 # squeezed cascode would compress the gain that sets it. The comparator has
-# switched there, so its devices are read in the dark run only.
+# switched there, so its devices are read in the dark run only. The ambient run
+# has the canceller on and cancelling 1 uA, where its source and followers are
+# shortest of room.
 LIT = 25e-9
+AMBIENT = 1e-6
+RUNS = ("dark", "lit", "ambient")
+
+# The canceller's tail runs the preset pair with amb_en low and the servo pair
+# with it high, so the other pair carries no current.
+IDLE = {"dark": ("xamb.xpair_a",), "lit": ("xcmp.", "xamb.xpair_a"), "ambient": ("xamb.xpair_b",)}
 
 # The comparator's mirror output device, second stage, inverter and hysteresis
 # switches swing to a rail in either output state, so they are not held to
 # saturation.
 AT_A_RAIL = {"xcmp.xload_mirror", "xcmp.xgain", "xcmp.xgain_load", "xcmp.xinv_n", "xcmp.xinv_p",
              "xcmp.xswitch_low", "xcmp.xswitch_high"}
+
+# The canceller's switches and gates are on or off, and its release fingers
+# carry no current in the default state.
+CANCELLER_GATES = ["inv_amb", "inv_rel", "inv_hold", "inv_fast", "nand_free", "nor_hold", "nand_fast"]
+AT_A_RAIL |= {f"xamb.x{gate}_{device}" for gate in CANCELLER_GATES for device in ("n", "p", "n1", "n2", "p1", "p2")}
+AT_A_RAIL |= {"xamb.xfreeze_p", "xamb.xfreeze_n", "xamb.xfast_p", "xamb.xsource_fast", "xamb.xsteer_a",
+              "xamb.xsteer_b", "xamb.xswitch_n", "xamb.xswitch_p"}
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
@@ -91,8 +106,11 @@ def held(found):
             if drain != gate and drain != source and name not in AT_A_RAIL]
 
 
-def deck(header, netlist, found, lit=LIT):
-    """An ngspice deck that writes 4 UT and each held device's Vds and Vdsat, dark and lit."""
+def deck(header, netlist, found, vdd, lit=LIT, ambient=AMBIENT):
+    """An ngspice deck that writes 4 UT and each held device's Vds and Vdsat, dark, lit and with the canceller on.
+
+    The chain is the one that wakerx joins, with the canceller's freeze input held
+    low as the comparator holds it in darkness, so the servo's operating point is unique."""
     lines = [
         "* headroom of every held device, dark and lit",
         f".include {header}",
@@ -105,19 +123,20 @@ def deck(header, netlist, found, lit=LIT):
         "rref iref_source iref 5",
         "xpd in 0 photodiode",
         "ilight in 0 dc 0",
-        "xdut vdd 0 iref in out vdd 0 0 0 0 wakerx",
+        "vamb amb 0 dc 0",
+        "xdut vdd vdd vdd vdd 0 iref in out tia_out tia_out vdd 0 0 0 0 vdd in amb 0 0 chain",
         "cload out 0 10f",
         "bfour_ut four_ut 0 v=4*1.380649e-23*(temper+273.15)/1.602176634e-19",
         ".control",
     ]
-    for label, current in (("dark", 0.0), ("lit", lit)):
-        lines += [f"alter ilight dc={current:g}", "tran 20n 20u"]
+    for label, current, enable in (("dark", 0.0, 0.0), ("lit", lit, 0.0), ("ambient", ambient, vdd)):
+        lines += [f"alter ilight dc={current:g}", f"alter vamb dc={enable:g}", "tran 20n 20u"]
         if label == "dark":
             lines += ["let four_ut = v(four_ut)[length(v(four_ut)) - 1]", 'echo "four_ut $&four_ut" > headroom.dat']
         for name, model in held(found):
-            if label == "lit" and name.startswith("xcmp."):
+            if name.startswith(IDLE[label]):
                 continue
-            device = f"@n.xdut.xchain.{name}.n{model}"
+            device = f"@n.xdut.{name}.n{model}"
             lines += [f"let vds = {device}[vds]", f"let vdss = {device}[vdss]",
                       f'echo "{label}:{name} $&vds $&vdss" >> headroom.dat']
     lines += [".endc", ".end", ""]
@@ -160,9 +179,9 @@ def write_spiceinit(folder):
 
 
 def margins(four_ut, values):
-    """Least margin and its device, dark and lit."""
+    """Least margin and its device in each run."""
     result = {}
-    for label in ("dark", "lit"):
+    for label in RUNS:
         rows = {name.split(":", 1)[1]: abs(vds) - max(abs(vdss), four_ut) - GUARD
                 for name, (vds, vdss) in values.items() if name.startswith(f"{label}:")}
         if not rows:
@@ -172,23 +191,38 @@ def margins(four_ut, values):
     return result
 
 
+def canceller_margin(four_ut, values):
+    """Least margin of the canceller's own devices with it cancelling light, and that device."""
+    rows = {name.split(":", 1)[1]: abs(vds) - max(abs(vdss), four_ut) - GUARD
+            for name, (vds, vdss) in values.items() if name.startswith("ambient:xamb.")}
+    if not rows:
+        raise HeadroomError("no canceller device in the ambient run")
+    worst = min(rows, key=rows.get)
+    return rows[worst], worst
+
+
 def main():
     try:
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as error:
         sys.exit(f"headroom.py: {error.args[0]} is not set")
+    except ValueError:
+        sys.exit(f"headroom.py: SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}")
     try:
         circuits = read_subcircuits(netlist.read_text() + (ROOT / "circuits/wakerx.sp").read_text())
         found = devices(circuits, "chain")
-        (folder / "headroom.sp").write_text(deck(header, netlist, found))
+        (folder / "headroom.sp").write_text(deck(header, netlist, found, vdd))
         write_spiceinit(folder)
         run = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, capture_output=True, text=True)
         (folder / "headroom.log").write_text(run.stdout + run.stderr)
         if run.returncode != 0 or re.search(r"^Error", run.stdout + run.stderr, flags=re.M):
             raise HeadroomError(f"ngspice failed; see {folder / 'headroom.log'}")
-        result = margins(*read_headroom(folder / "headroom.dat"))
+        four_ut, values = read_headroom(folder / "headroom.dat")
+        result = margins(four_ut, values)
+        canceller = canceller_margin(four_ut, values)
     except (HeadroomError, OSError) as error:
         sys.exit(f"headroom.py: {error}")
 
@@ -196,6 +230,9 @@ def main():
         print(f"least {label} headroom in {worst}")
     print(f"vds_margin_mv = {result['dark'][0] * 1e3:.6g}")
     print(f"vds_margin_lit_mv = {result['lit'][0] * 1e3:.6g}")
+    print(f"least canceller headroom in {canceller[1]}")
+    print(f"vds_margin_amb_mv = {result['ambient'][0] * 1e3:.6g}")
+    print(f"vds_margin_canceller_mv = {canceller[0] * 1e3:.6g}")
 
 
 if __name__ == "__main__":

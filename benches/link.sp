@@ -1,4 +1,4 @@
-* link: whole receiver and correlator, 24 bits of light at 50 nA, then 24 us of darkness under supply ripple
+* link: whole receiver with the correlator and release timer, 24 bits of light at 50 nA, then 24 us of darkness under supply ripple
 .include benches/photodiode.sp
 .include circuits/wakerx.sp
 
@@ -22,8 +22,27 @@ ibit20 photo 0 pulse(0 50n 24.99u 20n 20n 0.98u 1)
 ibit23 photo 0 pulse(0 50n 27.99u 20n 20n 0.98u 1)
 xpd in 0 photodiode
 
-xdut vdd 0 iref in out vdd 0 0 0 0 wakerx
+* steady light, cancelled by the servo when amb_en is set
+.param amb_en=0 ambient=0
+iambient in 0 dc {ambient}
+
+* amb_en is a static logic level and release comes from the logic, each through
+* 1 kOhm. A behavioural amb_en that follows the rail stopped the operating point
+* from converging under light. Release is also held high for the operating point alone, so that it is solved with
+* the servo learning rather than frozen, and the logic drives it from 1 ns on.
+vamb amb_source 0 dc {amb_en*vdd}
+ramb amb_source amb 1k
+brelease release_source 0 v=v(vdd)*v(release_logic)
+rrelease release_source release 1k
+crelease release 0 5f
+
+xdut vdd 0 iref in out vdd 0 0 0 0 amb release wakerx
 cload out 0 10f
+
+* The operating point is solved with the canceller learning, as it is in
+* darkness. Joined to the comparator output, its freeze input lets the solver
+* find the servo frozen and sinking, as readily.
+.ic v(xdut.xchain.xamb.learn)={vdd}
 
 * 4 MHz clock and reset, each through 50 Ohm onto the bridge input
 vclock clock_source 0 pulse(0 {vdd} 0 2n 2n 123n 250n)
@@ -41,11 +60,11 @@ vlow low 0 0
 bhalf half 0 v={vdd/2}
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model to_analog dac_bridge(out_low=0 out_high=1 out_undef=-0.6 t_rise=1n t_fall=1n)
-.model correlator d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/correlator.vvp"]
+.model wakectl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wakectl.vvp"]
 abridge [clock reset out high low low low low high high high low high high low high low low high]
 + [dclock dreset dout c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] to_logic
-acorrelator [dclock dreset dout c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] [dwake] correlator
-awake [dwake] [wake] to_analog
+alogic [dclock dreset dout c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] [dwake drelease] wakectl
+awake [dwake drelease] [wake release_logic] to_analog
 
 .control
 tran 2n 53u 0 5n

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the link and powerup benches, read from the files that their decks write."""
+"""Figures of the link, powerup and recovery benches, read from the files that their decks write."""
 
 import bisect
 import os
@@ -15,6 +15,11 @@ DARK = 24e-6
 # powerup ramp as benches/powerup.sp applies it
 RAMP_END = 10e-6
 SETTLED = 1e-3
+
+# light step as benches/recovery.sp applies it, and the stretch after it that
+# the output must stay low through
+STEP_START = 5e-6
+STAY_LOW = 20e-6
 
 
 class MeasureError(Exception):
@@ -131,15 +136,37 @@ def powerup(columns):
     return {"ready_us": (last - RAMP_END) * 1e6}
 
 
+def recovery(columns):
+    time, out, light, half = (columns[name] for name in ["time", "out", "light", "half"])
+    if time[-1] < STEP_START + STAY_LOW:
+        raise MeasureError("the record ends before the light step has been held")
+    if sample(time, light, STEP_START) > 1 or sample(time, light, time[-1]) < 900:
+        raise MeasureError("the light does not step from darkness to 1 uA as the bench applies it")
+
+    level = [a - b for a, b in zip(out, half)]
+    edges = crossings(time, level, 0.0, STEP_START, time[-1])
+    if not edges:
+        raise MeasureError("the comparator never rose after the light step")
+
+    # The output must be low at the end, and low for STAY_LOW before it, so the
+    # last edge is the fall that the figure reads.
+    if level[-1] > 0:
+        return {"recovery_us": None}
+    if time[-1] - edges[-1] < STAY_LOW:
+        raise MeasureError(f"the comparator last fell {(time[-1] - edges[-1]) * 1e6:.1f} us before the end of the record")
+    return {"recovery_us": (edges[-1] - STEP_START) * 1e6}
+
+
 def measure_folder(bench, folder):
     """Figures of one bench from the file its deck wrote in folder."""
-    columns = {"link": ["out", "wake", "light", "half"], "powerup": ["out", "cmp_p", "cmp_n", "half"]}[bench]
-    measure = {"link": link, "powerup": powerup}[bench]
+    columns = {"link": ["out", "wake", "light", "half"], "powerup": ["out", "cmp_p", "cmp_n", "half"],
+               "recovery": ["out", "release", "light", "half"]}[bench]
+    measure = {"link": link, "powerup": powerup, "recovery": recovery}[bench]
     return measure(read_wrdata(folder / f"{bench}.dat", columns))
 
 
 def main(argv):
-    benches = ["link", "powerup"]
+    benches = ["link", "powerup", "recovery"]
     if len(argv) != 2 or argv[1] not in benches:
         sys.exit(f"usage: measure.py {{{','.join(benches)}}}")
     try:

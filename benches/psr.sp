@@ -10,13 +10,20 @@ vrail_tia vdd rail_tia dc 0 ac 0
 vrail_pa vdd rail_pa dc 0 ac 0
 vrail_sf vdd rail_sf dc 0 ac 0
 vrail_cmp vdd rail_cmp dc 0 ac 0
+vrail_amb vdd rail_amb dc 0 ac 0
 iref rail_tia iref_source 1u
 rref iref_source iref 5
 
 * the photodiode's capacitance is swept, so the figure must not rest on its value
 .param cpd=2p
 xpd in 0 photodiode c={cpd}
-xdut rail_tia rail_pa rail_sf rail_cmp 0 iref in out tia_out tia_out rail_cmp 0 0 0 0 chain
+* The canceller is held at its dark point unless amb_en is set. Its enable is
+* a logic level on its own rail, and its freeze input is held low as the
+* comparator holds it in darkness, so the servo's operating point is unique.
+.param amb_en=0 ambient=0
+bamb amb_en 0 v={amb_en}*v(rail_amb)
+iambient in 0 dc {ambient}
+xdut rail_tia rail_pa rail_sf rail_cmp 0 iref in out tia_out tia_out rail_cmp 0 0 0 0 rail_amb in amb_en 0 0 chain
 cload out 0 10f
 
 .control
@@ -69,6 +76,15 @@ meas ac at_psr10m_cmp find gdb at=10meg
 echo "psr1m_cmp_db = $&at_psr1m_cmp"
 echo "psr10m_cmp_db = $&at_psr10m_cmp"
 alter vrail_cmp acmag=0
+
+alter vrail_amb acmag=1
+ac dec 40 100k 100meg
+let gdb = db(v(xdut.cmp_p) - v(xdut.cmp_n))
+meas ac at_psr1m_amb find gdb at=1meg
+meas ac at_psr10m_amb find gdb at=10meg
+echo "psr1m_amb_db = $&at_psr1m_amb"
+echo "psr10m_amb_db = $&at_psr10m_amb"
+alter vrail_amb acmag=0
 
 .endc
 .end

@@ -29,7 +29,7 @@ esearch ramp final_part search_ramp 0 {search}
 efinal final_part 0 final_ramp 0 {1 - search}
 blight in 0 i=v(ramp)*1e-9
 xpd in 0 photodiode
-xdut vdd 0 iref in out trim4 trim3 trim2 trim1 trim0 wakerx
+xdut vdd 0 iref in out trim4 trim3 trim2 trim1 trim0 0 0 wakerx
 cload out 0 10f
 bhalf half 0 v=v(vdd)/2
 btemp temp_c 0 v=temper

@@ -21,7 +21,7 @@ etrim0 trim0 0 vdd 0 {code - 2*floor(code/2)}
 vramp ramp 0 pwl(0 0 2u {start} 4u {start} {4u + span*1u} {start + span})
 blight in 0 i=v(ramp)*1e-9
 xpd in 0 photodiode
-xdut vdd 0 iref in out trim4 trim3 trim2 trim1 trim0 wakerx
+xdut vdd 0 iref in out trim4 trim3 trim2 trim1 trim0 0 0 wakerx
 cload out 0 10f
 bhalf half 0 v={vdd/2}
 

@@ -1,5 +1,5 @@
 * bias: reference mirror, bias lines, cascode line and the filtered Vref
-.subckt bias vdd vss iref vref_tia vref_pa nb_tia pb_tia pc_tia nb_pa pb_pa nc_pa nb_sf pb_cmp
+.subckt bias vdd vss iref vref_tia vref_pa nb_tia pb_tia pc_tia nb_pa pb_pa nc_pa nb_sf pb_cmp nb_amb pb_amb
 
 * reference diode
 * The reference is cascoded, so the sink under the PMOS diode copies its Vds
@@ -15,6 +15,8 @@ xrnb_pa nref nb_pa vss rhigh w=0.5u l=68u b=0 m=1 ; 200 kOhm
 xcnb_pa nb_pa vss cap_cmim w=10u l=10u ; 4.8 MHz corner
 xrnb_sf nref nb_sf vss rhigh w=0.5u l=68u b=0 m=1 ; 200 kOhm
 xcnb_sf nb_sf vss cap_cmim w=10u l=10u ; 4.8 MHz corner
+xrnb_amb nref nb_amb vss rhigh w=0.5u l=68u b=0 m=1 ; 200 kOhm
+xcnb_amb nb_amb vss cap_cmim w=10u l=10u ; 4.8 MHz corner
 
 * PMOS diode
 xmsinkp sinkp nref vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; unit copy, 1 uA
@@ -34,14 +36,16 @@ xcpb_tia pb_tia vdd cap_cmim w=52u l=52u ; 4 pF against the kick, 2 pF left 1 MH
 xrpb_ref pdiode pb_ref vdd rhigh w=0.5u l=137u b=0 m=1 ; 0.4 MOhm, 400 kHz corner
 xcpb_ref pb_ref vdd cap_cmim w=26u l=26u ; 1 pF
 
-* post-amplifier and comparator currents
-* These two blocks have their own supply pins and make their PMOS gate lines
+* post-amplifier, comparator and canceller currents
+* These blocks have their own supply pins and make their PMOS gate lines
 * in a local diode, so the bias sends them a current, not a voltage, and each
 * line follows the rail of the block that uses it.
 xmsinkpa sinkpa nref vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; unit copy, 1 uA
 xmsinkpac pb_pa iref sinkpa vss sg13_lv_nmos w=8u l=2u ng=4 as=2.32p ad=2.32p ps=18.32u pd=18.32u ; cascode, high output resistance
 xmsinkcmp sinkcmp nref vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; unit copy, 1 uA
 xmsinkcmpc pb_cmp iref sinkcmp vss sg13_lv_nmos w=8u l=2u ng=4 as=2.32p ad=2.32p ps=18.32u pd=18.32u ; cascode, high output resistance
+xmsinkamb sinkamb nref vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; twice the unit length, 0.5 uA
+xmsinkambc pb_amb iref sinkamb vss sg13_lv_nmos w=8u l=2u ng=4 as=2.32p ad=2.32p ps=18.32u pd=18.32u ; cascode, high output resistance
 
 * cascode line
 * A long, strongly inverted diode gives pc a Vsg about 0.3 V above the

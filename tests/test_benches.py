@@ -22,6 +22,10 @@ A_POST = 2.5
 DARK_NA = 0.1
 THRESHOLD_V = 0.05
 LAG = 5e-6
+SERVO_GM = 1e-6
+SERVO_C = 1e-9
+SERVO_LEAK = 1e9
+SERVO_R = 100e3
 
 
 def run_bench(name, tmp_path, cells=STANDIN, edit=None):
@@ -48,11 +52,11 @@ def loop_gain(frequency):
     return GAIN * to_input * z_load / (R_OUT + z_load)
 
 
-def transimpedance(frequency):
+def transimpedance(frequency, input_load=0.0):
     """Differential output over the photocurrent drawn from in, solved from the two node equations."""
     s = 2j * math.pi * frequency
     # unknowns v_in and v_out, with 1 A drawn out of in
-    a11, a12, b1 = -(1 / R_F + s * C_PD), 1 / R_F, 1.0
+    a11, a12, b1 = -(1 / R_F + s * C_PD + input_load), 1 / R_F, 1.0
     a21, a22, b2 = 1 / R_F - GAIN / R_OUT, -(1 / R_OUT + s * C_OUT + 1 / R_F), 0.0
     determinant = a11 * a22 - a12 * a21
     v_out = (a11 * b2 - a21 * b1) / determinant
@@ -104,6 +108,39 @@ def test_supply_known_answer(tmp_path):
     assert "idd_ua" in figures, result.stdout + result.stderr
     # 60 kOhm across the rail behind 5 Ohm, and the 1 uA reference
     assert figures["idd_ua"] == pytest.approx(1.2 / (60e3 + 5) * 1e6 + 1.0, abs=0.01)
+
+
+def servo_gain(frequency):
+    """Return ratio of the stand-in servo: its leaky integrator into R_s, through the TIA with R_s on its input."""
+    s = 2j * math.pi * frequency
+    integrator = SERVO_GM * SERVO_LEAK / (1 + s * SERVO_LEAK * SERVO_C)
+    return integrator * transimpedance(frequency, input_load=1 / SERVO_R) / A_POST / SERVO_R
+
+
+def test_servo_known_answer(tmp_path):
+    figures, result = run_bench("servo", tmp_path)
+    assert "servo_pm_deg" in figures, result.stdout + result.stderr
+    crossover = crossing(lambda f: abs(servo_gain(f)), 1.0, 10, 1e6)
+    margin = 180 + math.degrees(cmath.phase(servo_gain(crossover)))
+    assert figures["servo_fc_khz"] == pytest.approx(crossover / 1e3, rel=0.01)
+    assert figures["servo_pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures["flicker_db"] == pytest.approx(20 * math.log10(abs(1 + servo_gain(100))), abs=0.1)
+    assert abs(figures["servo_null_mv"]) < 0.01
+
+
+def test_noise_adds_the_lights_shot_noise(tmp_path):
+    def lit(ambient):
+        return lambda text: text.replace(".param amb_en=0 ambient=0", f".param amb_en=1 ambient={ambient}")
+
+    (tmp_path / "dark").mkdir()
+    (tmp_path / "light").mkdir()
+    dark, result = run_bench("noise", tmp_path / "dark", edit=lit("0"))
+    assert "inoise_na" in dark, result.stdout + result.stderr
+    light, result = run_bench("noise", tmp_path / "light", edit=lit("1u"))
+    assert "inoise_na" in light, result.stdout + result.stderr
+    # 2 q I over 1 kHz to 2 MHz, added in power to the chain's own noise
+    shot = math.sqrt(2 * 1.602176634e-19 * 1e-6 * (2e6 - 1e3)) * 1e9
+    assert math.sqrt(light["inoise_na"] ** 2 - dark["inoise_na"] ** 2) == pytest.approx(shot, rel=0.02)
 
 
 def test_missing_cell_fails(tmp_path):

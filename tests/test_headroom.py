@@ -46,13 +46,30 @@ def test_held_leaves_out_diodes_dummies_and_rail_devices():
     assert [name for name, _ in headroom.held(found())] == ["xcore.x0", "xcore.x1", "xcore.xsink", "xcmp.xinput_p"]
 
 
-def test_deck_reads_each_held_device_dark_and_lit(tmp_path):
-    text = headroom.deck(tmp_path / "header.spice", tmp_path / "cells.spice", found())
-    assert "let vds = @n.xdut.xchain.xcore.x1.nsg13_lv_nmos[vds]" in text
-    assert "let vdss = @n.xdut.xchain.xcmp.xinput_p.nsg13_lv_pmos[vdss]" in text
+def test_deck_reads_each_held_device_dark_lit_and_cancelling(tmp_path):
+    text = headroom.deck(tmp_path / "header.spice", tmp_path / "cells.spice", found(), 1.08)
+    assert "let vds = @n.xdut.xcore.x1.nsg13_lv_nmos[vds]" in text
+    assert "let vdss = @n.xdut.xcmp.xinput_p.nsg13_lv_pmos[vdss]" in text
     assert text.count('echo "dark:') == 4
     assert text.count('echo "lit:') == 3
+    assert text.count('echo "ambient:') == 4
     assert "alter ilight dc=2.5e-08" in text
+    assert "alter ilight dc=1e-06" in text
+    assert text.index("alter vamb dc=1.08") > text.index('echo "lit:')
+
+
+def test_deck_skips_the_idle_canceller_pair(tmp_path):
+    netlist = NETLIST.replace(".subckt chain vdd vss in out bias\n", ".subckt chain vdd vss in out bias\n"
+                              "xamb vdd vss in out bias canceller\n") + """\
+.subckt canceller vdd vss a b bias
+xpair_ap a b source vss sg13_lv_nmos w=8u l=8u
+xpair_bp a bias source vss sg13_lv_nmos w=1u l=2u
+.ends canceller
+"""
+    devices = headroom.devices(headroom.read_subcircuits(netlist), "chain")
+    text = headroom.deck(tmp_path / "header.spice", tmp_path / "cells.spice", devices, 1.2)
+    assert 'echo "dark:xamb.xpair_bp' in text and 'echo "ambient:xamb.xpair_ap' in text
+    assert 'echo "dark:xamb.xpair_ap' not in text and 'echo "ambient:xamb.xpair_bp' not in text
 
 
 def test_missing_subcircuit_fails():
@@ -66,27 +83,48 @@ def margins(values):
 
 def test_margin_known_answer():
     # 4 UT floor on the tail, Vdsat on the PMOS source (negative signs), 50 mV guard on both
-    result = margins({"dark:tail": [0.2, 0.05], "dark:source": [-0.3, -0.18], "lit:tail": [0.26, 0.05]})
+    result = margins({"dark:tail": [0.2, 0.05], "dark:source": [-0.3, -0.18], "lit:tail": [0.26, 0.05],
+                      "ambient:source": [-0.4, -0.18]})
     assert result["dark"][0] == pytest.approx(0.05)
     assert result["dark"][1] == "tail"
     assert result["lit"][0] == pytest.approx(0.11)
+    assert result["ambient"][0] == pytest.approx(0.17)
 
 
 def test_margin_takes_the_worst_in_either_order():
-    first = margins({"dark:a": [0.40, 0.1], "dark:b": [0.18, 0.1], "lit:a": [0.3, 0.1]})
-    second = margins({"dark:a": [0.18, 0.1], "dark:b": [0.40, 0.1], "lit:a": [0.3, 0.1]})
+    first = margins({"dark:a": [0.40, 0.1], "dark:b": [0.18, 0.1], "lit:a": [0.3, 0.1], "ambient:a": [0.3, 0.1]})
+    second = margins({"dark:a": [0.18, 0.1], "dark:b": [0.40, 0.1], "lit:a": [0.3, 0.1], "ambient:a": [0.3, 0.1]})
     assert first["dark"][0] == pytest.approx(0.03)
     assert second["dark"][0] == pytest.approx(0.03)
     assert (first["dark"][1], second["dark"][1]) == ("b", "a")
 
 
 def test_triode_is_negative():
-    assert margins({"dark:cascode": [0.05, 0.12], "lit:cascode": [0.05, 0.12]})["dark"][0] == pytest.approx(-0.12)
+    values = {"dark:cascode": [0.05, 0.12], "lit:cascode": [0.05, 0.12], "ambient:cascode": [0.05, 0.12]}
+    assert margins(values)["dark"][0] == pytest.approx(-0.12)
 
 
 def test_missing_lit_run_fails():
     with pytest.raises(headroom.HeadroomError, match="no lit device"):
-        margins({"dark:a": [0.3, 0.1]})
+        margins({"dark:a": [0.3, 0.1], "ambient:a": [0.3, 0.1]})
+
+
+def test_canceller_margin_reads_its_own_devices_with_light():
+    values = {"dark:xamb.xtail": [0.15, 0.1], "ambient:xamb.xtail": [0.4, 0.1], "ambient:xamb.xsource": [-0.2, -0.14],
+              "ambient:xcore.x3": [0.12, 0.1]}
+    margin, worst = headroom.canceller_margin(0.1, values)
+    assert margin == pytest.approx(0.01)
+    assert worst == "xamb.xsource"
+
+
+def test_canceller_margin_without_its_devices_fails():
+    with pytest.raises(headroom.HeadroomError, match="no canceller device"):
+        headroom.canceller_margin(0.1, {"ambient:xcore.x3": [0.3, 0.1]})
+
+
+def test_missing_ambient_run_fails():
+    with pytest.raises(headroom.HeadroomError, match="no ambient device"):
+        margins({"dark:a": [0.3, 0.1], "lit:a": [0.3, 0.1]})
 
 
 def test_read_results(tmp_path):
@@ -117,3 +155,11 @@ def test_script_without_signoff_fails(tmp_path):
                             capture_output=True, text=True, env=environment)
     assert result.returncode != 0
     assert "SIGNOFF_HEADER is not set" in result.stderr
+
+
+def test_script_with_a_garbled_supply_fails(tmp_path):
+    environment = dict(os.environ, SIGNOFF_HEADER="h", SIGNOFF_NETLIST="n", SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2V")
+    result = subprocess.run([sys.executable, str(ROOT / "benches/headroom.py")], cwd=tmp_path,
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode != 0
+    assert "SIGNOFF_VDD is not a number" in result.stderr

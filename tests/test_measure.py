@@ -149,6 +149,46 @@ def test_powerup_unsettled_fails():
         measure.powerup(powerup_record(95e-6, 20e-6))
 
 
+def recovery_record(high=((5.2e-6, 42e-6),), stop=235e-6, step=1000.0):
+    """Output high over each (rise, fall) span, light stepping to step nA at STEP_START."""
+    time = [index * 100e-9 for index in range(int(round(stop / 100e-9)) + 1)]
+    return {
+        "time": time,
+        "out": [VDD if any(rise <= moment < fall for rise, fall in high) else 0.0 for moment in time],
+        "release": [0.0] * len(time),
+        "light": [step if moment >= measure.STEP_START + 1e-6 else 0.0 for moment in time],
+        "half": [VDD / 2] * len(time),
+    }
+
+
+def test_recovery_known_answer():
+    assert measure.recovery(recovery_record())["recovery_us"] == pytest.approx(37.0, abs=0.11)
+
+
+def test_recovery_reads_the_last_fall():
+    record = recovery_record(high=((5.2e-6, 42e-6), (80e-6, 81e-6)))
+    assert measure.recovery(record)["recovery_us"] == pytest.approx(76.0, abs=0.11)
+
+
+def test_recovery_still_high_has_no_figure():
+    assert measure.recovery(recovery_record(high=((5.2e-6, 1.0),)))["recovery_us"] is None
+
+
+def test_recovery_fall_too_near_the_end_fails():
+    with pytest.raises(measure.MeasureError, match="before the end"):
+        measure.recovery(recovery_record(high=((5.2e-6, 225e-6),)))
+
+
+def test_recovery_without_a_rise_fails():
+    with pytest.raises(measure.MeasureError, match="never rose"):
+        measure.recovery(recovery_record(high=()))
+
+
+def test_recovery_wrong_light_fails():
+    with pytest.raises(measure.MeasureError, match="light"):
+        measure.recovery(recovery_record(step=50.0))
+
+
 def write(path, columns, names):
     with open(path, "w") as handle:
         for index, moment in enumerate(columns["time"]):
@@ -204,3 +244,17 @@ def test_script_fails_without_wake(tmp_path):
 def test_script_fails_without_data(tmp_path):
     result = run_script(tmp_path, "powerup")
     assert result.returncode != 0
+
+
+def test_script_prints_recovery(tmp_path):
+    write(tmp_path / "recovery.dat", recovery_record(), ["out", "release", "light", "half"])
+    result = run_script(tmp_path, "recovery")
+    assert result.returncode == 0
+    assert "recovery_us = 37" in result.stdout
+
+
+def test_script_fails_without_recovery(tmp_path):
+    write(tmp_path / "recovery.dat", recovery_record(high=((5.2e-6, 1.0),)), ["out", "release", "light", "half"])
+    result = run_script(tmp_path, "recovery")
+    assert result.returncode != 0
+    assert "recovery_us" not in result.stdout

@@ -1,12 +1,23 @@
 * Stand-in cells for testing the benches' own measurements against hand-worked answers.
 * Ideal sources and elements only, so every figure has a closed form.
 
-.subckt bias vdd vss iref vref_tia vref_pa nb_tia pb_tia pc_tia nb_pa pb_pa nc_pa nb_sf pb_cmp
+.subckt bias vdd vss iref vref_tia vref_pa nb_tia pb_tia pc_tia nb_pa pb_pa nc_pa nb_sf pb_cmp nb_amb pb_amb
 * 20 uA from the rail, and the 1 uA reference into a resistor
 rload vdd vss 60k
 rref iref vss 100k
 vtia vref_tia vss 0.5
 vpa vref_pa vss 0.5
+* bias lines that no stand-in uses, held so that no node floats
+rnb_tia nb_tia vss 1meg
+rpb_tia pb_tia vss 1meg
+rpc_tia pc_tia vss 1meg
+rnb_pa nb_pa vss 1meg
+rpb_pa pb_pa vss 1meg
+rnc_pa nc_pa vss 1meg
+rnb_sf nb_sf vss 1meg
+rpb_cmp pb_cmp vss 1meg
+rnb_amb nb_amb vss 1meg
+rpb_amb pb_amb vss 1meg
 .ends bias
 
 .subckt core vdd vdd_pa vss in vref_tia vref_pa tia_out fb outp outn nb_tia pb_tia pc_tia nb_pa pb_pa nc_pa
@@ -31,3 +42,13 @@ bdecide decision vss v={v(vdd) * (0.5 + 0.5 * tanh(2000 * (v(inp) - v(inn) - 0.0
 rlag decision out 5meg
 clag out vss 1p
 .ends comparator
+
+.subckt canceller vdd vss cancel tia_out vref_pa out amb_en release nb pb
+* ideal servo, on only with amb_en high: 1 uS into 1 nF integrates tia_out - vref_pa, and 100 kOhm feeds in
+gint vss vint value={1e-6 * (v(tia_out) - v(vref_pa)) * (v(amb_en) > 0.5 * v(vdd) ? 1 : 0)}
+cint vint vss 1n
+rleak vint vss 1g
+bfeed cancel vss i={-(v(vint) + 0.5 - v(cancel)) / 100k * (v(amb_en) > 0.5 * v(vdd) ? 1 : 0)}
+* the node that the benches hold for their operating point
+rlearn learn vss 1meg
+.ends canceller
