@@ -174,12 +174,13 @@ def main(argv):
     except MeasureError as error:
         sys.exit(f"measure.py {argv[1]}: {error}")
 
-    missing = [name for name, value in figures.items() if value is None]
+    # A figure whose event never came is left out, so its row reads as not
+    # measured, while the figures that were measured are still judged.
     for name, value in figures.items():
-        if value is not None:
+        if value is None:
+            print(f"measure.py {argv[1]}: no event for {name}", file=sys.stderr)
+        else:
             print(f"{name} = {value:.6g}")
-    if missing:
-        sys.exit(f"measure.py {argv[1]}: no event for {', '.join(missing)}")
 
 
 if __name__ == "__main__":

@@ -15,14 +15,15 @@ Everything runs from the 1.2 V always-on rail, which also feeds the always-on lo
                           +-- pb_ref   PMOS gate line of the Vref and nc_pa copies, bypassed to vdd
                           +-- pc_tia   PMOS cascode line, filtered to vss
                           +-- pb_pa, pb_cmp   1 uA sinks into local PMOS diodes
+                          +-- nb_amb, pb_amb   NMOS line and 0.5 uA sink for the canceller
                           +-- vref_tia, vref_pa   one Vref, two RC filters
                                    |
    photodiode --> in --> tia --> tia_out --+--> postamp --> pa_p, pa_n --> follower x2 --> cmp_p, cmp_n
-   (2 pF, dark)   ^                        |     ^ vref_pa                                      |
-                  +--- R_F || C_F <-- fb --+  (joined in wakerx)                                v
-                     code[15:0], clk (4 MHz), rst_n --> correlator <-- out <-- comparator <-- trim[4:0]
-                                                           |
-                                                          wake
+   (2 pF, dark)   ^  ^                     |     ^ vref_pa                                      |
+                  |  +-- R_F || C_F <-- fb-+  (joined in wakerx)                                v
+                  +----- canceller <-- tia_out, vref_pa, out        amb_en, release     out <-- comparator <-- trim[4:0]
+                                                                                         |
+                     code[15:0], clk (4 MHz), rst_n --> wakectl (correlator, release timer) --> wake, release
 
 Blocks and ports
 ----------------
@@ -30,21 +31,24 @@ Blocks and ports
 Each block is one subcircuit in ``circuits/``, sized from the gm/ID tables that ``gmid/sweep.py`` builds.
 The TIA and the post-amplifier together form ``core``, the cell that is drawn by ``layout/core.py``.
 The post-amplifier has its own supply pin on ``core`` (``vdd_pa``), and the followers and the comparator have their own in ``chain``, the subcircuit of ``circuits/wakerx.sp`` that holds the whole analog chain.
-``wakerx`` joins every supply and joins ``tia_out`` to ``fb``, and the loop and psr benches use ``chain`` with those joins opened.
+``wakerx`` joins every supply, ``tia_out`` to ``fb``, the canceller's output ``cancel`` to ``in`` and its ``freeze`` input to ``out``, and the loop, servo, psr and noise benches use ``chain`` with some of those joins opened.
 
 ============ ================================================================================== ===========
 Cell         Ports                                                                              Current, tt
 ============ ================================================================================== ===========
-bias         vdd vss iref vref_tia vref_pa nb_tia pb_tia pc_tia nb_pa pb_pa nc_pa nb_sf pb_cmp  1 + 6 uA
+bias         vdd vss iref vref_tia vref_pa nb_tia pb_tia pc_tia nb_pa pb_pa nc_pa nb_sf pb_cmp  1 + 6.5 uA
+             nb_amb pb_amb
 tia          vdd vss in vref out fb nb pb pc                                                    15 uA
 postamp      vdd vss inp inn outp outn nb pb nc                                                 10 uA
 core         vdd vdd_pa vss in vref_tia vref_pa tia_out fb outp outn nb_tia pb_tia pc_tia       25 uA
              nb_pa pb_pa nc_pa
 follower     vdd vss in out nb                                                                  4 uA each
 comparator   vdd vss inp inn out pb trim4 trim3 trim2 trim1 trim0                               8 uA
-chain        vdd vdd_pa vdd_sf vdd_cmp vss iref in out tia_out fb trim4 trim3 trim2 trim1 trim0 47 uA
-wakerx       vdd vss iref in out trim4 trim3 trim2 trim1 trim0                                  47 uA
-correlator   clk rst_n din code[15:0] wake                                                      logic
+canceller    vdd vss cancel tia_out vref_pa out amb_en release nb pb                            1.7 uA
+chain        vdd vdd_pa vdd_sf vdd_cmp vss iref in out tia_out fb trim4 trim3 trim2 trim1 trim0 49 uA
+             vdd_amb cancel amb_en release freeze
+wakerx       vdd vss iref in out trim4 trim3 trim2 trim1 trim0 amb_en release                  49 uA
+wakectl      clk rst_n din code[15:0] wake release                                              logic
 ============ ================================================================================== ===========
 
 The photodiode's anode is on vss and its cathode on ``in``, so Vref reverse-biases it and supply ripple has no path into it.
@@ -103,10 +107,75 @@ Each trim source always flows, either through a PMOS diode into the pair's drain
 The trim pins are static logic levels, and the default code 10000 gives the untrimmed threshold.
 A part is trimmed once at 27 C and 1.2 V by successive approximation on the rising threshold towards 25 nA, keeping the nearer of the last two codes.
 
+Ambient-light canceller
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Steady light of up to 1 uA (20 times the signal peak) would drive ``tia_out`` 0.9 V above Vref and saturate the TIA, so a servo supplies the steady part of the photocurrent into ``in``.
+It is a separate schematic block, ``canceller``, on its own rail pin in ``chain``.
+Its output reaches ``in`` through an rhigh resistor R_s from a ground-referenced level V_c, so the current it supplies is (V_c - Vref) / R_s and the servo's loop gain hardly depends on how much light it cancels.
+
+.. code-block:: text
+
+   tia_out --R_iso--+                                          +-- C_c (10 pF) to vss
+                    pair A --+                                 |
+   vref_pa --R_iso--+        +--> symmetric OTA --> vint --> NMOS follower --> gate --> PMOS follower --> vc --> switch --> R_s --> cancel (= in)
+   vref_pa, vc ---> pair B --+    (C_int 5 pF)      (drain on vc)   (4 MOhm to vss)   (well on vc)   ^    (amb_en)  (0.2 MOhm)
+                                                                                                    |
+                                                                            1.5 uA PMOS source -----+
+
+R_s is 0.2 MOhm at tt and about 0.29 MOhm at slow, where rhigh is about 1.4 times nominal.
+With 1 uA of light V_c sits 0.2 V above Vref, about 0.84 V at slow, which leaves the 1.5 uA PMOS source 0.24 V at 1.08 V.
+R_s lies over the substrate and never in a well on vdd, so ``in`` sees only its few fF to vss and, with the switch open, the switch's 0.3 fF of overlap.
+The switch is a transmission gate with its PMOS in a well on V_c, because an NMOS alone cannot pass 0.84 V at 1.08 V.
+
+V_c is held by a PMOS source follower in its own well on V_c, fed by a 1.5 uA PMOS source from vdd.
+That follower's gate sits 0.29 to 0.43 V below V_c, about 0.12 V at every corner in darkness, where no transistor current source keeps its headroom.
+The gate is therefore driven by an NMOS follower from the integrator node ``vint``, loaded by a 4 MOhm rhigh to vss, which lifts ``vint`` back to 0.3 to 0.85 V.
+The NMOS follower's drain is on V_c rather than vdd, so its output conductance carries no rail ripple into the gate.
+The 1.5 uA source is where the rail gets into V_c.
+Its gate line must follow the rail, or its 30 uS of gm turns the remainder into current, so the local diode's line has 4 pF to vdd, and V_c has 10 pF to vss (16 kOhm at 1 MHz).
+
+The integrator is a symmetric OTA (NMOS pair, PMOS diode loads, 10:1 output mirrors) into a 5 pF MIM capacitor at ``vint``.
+Pair A compares ``tia_out`` with ``vref_pa``, each through 1 MOhm of rhigh and 0.5 pF to vss, so that the pair's gate capacitance does not load ``tia_out`` at the TIA's crossover and the pair's own gate-drain coupling of the rail does not reach ``tia_out`` and ``vref_pa``.
+Its 75 nA tail gives an output transconductance of about 0.1 uS, and the loop gain Gm R_F a / (s C_int R_s), with the two followers' gain a below 1, crosses over near 10 kHz.
+R_F / R_s is a ratio of rhigh, so the crossover moves only with Gm (temperature through UT), the followers' gain and the MIM capacitor.
+In weak inversion an output mirror's threshold mismatch refers to the input one to one, so the output devices (16 and 40 um2) are as large as matching asks and the pair is 64 um2.
+
+The OTA runs at one current whenever ``amb_en`` is high.
+A first cut steered its tail to freeze it and added a ninefold tail for ``release``, but the sourcing and sinking paths settle at different rates (the sink path has one more mirror node), so every change of tail current left charge on ``vint``, 9 mV when ``release`` dropped.
+The OTA is therefore frozen and released at its output devices:
+
+* ``hold`` (``amb_en`` high, ``out`` high, ``release`` low) opens switches in the sources of the one-finger source and sink devices, so no current reaches ``vint`` and the servo learns only from dark bits and does not remove the code's own mean;
+* ``faster`` (``amb_en`` and ``release`` high) connects nine more fingers on each side, ten times the output transconductance and slew (about 15 mV/us on ``vint``), and the crossover moves near 100 kHz.
+
+An lv NMOS at zero Vgs passes about 17 nA per square when fast and hot, and a long switch on ``vint`` injects tens of fC, so the nine sink fingers have a minimum switch in their drain and a long one in their source, and the PMOS switches are minimum size.
+
+``amb_en`` low opens the switch in series with R_s, so no current reaches ``in``, and steers the tail into pair B, which compares V_c with ``vref_pa`` and holds V_c at the dark point.
+The same holds at power-up, since ``amb_en`` is low then.
+When ``amb_en`` rises, V_c starts within pair B's offset of Vref and the servo starts from darkness.
+
+Note that with ``amb_en`` high a DC operating point has two solutions: the servo learning, and the servo frozen with V_c low, ``tia_out`` high and ``out`` high.
+In the circuit ``release`` gets out of the second after 20 us.
+In the benches the AC runs hold the canceller's freeze input low (it is a port of ``chain``, joined to ``out`` in ``wakerx``), and the transients hold the canceller's ``learn`` node with ``.ic`` for the operating point only.
+
+Budgets of the canceller, by hand:
+
+* Recovery from a step of 0 to 1 uA: 20 us frozen until ``release``, then ``vint`` must move about 0.4 V at 15 mV/us, and the last 17 nA below the falling threshold settle with the 1x loop's time constant, about 60 us in all against 200 us.
+* 100 Hz flicker: the loop gain at 100 Hz is about 100, 40 dB against 30 dB.
+* Noise with 1 uA of light: the light's shot noise 0.80 nA, R_s 0.41 nA, and the TIA's voltage noise on a low-frequency noise gain of 1 + R_F / R_s = 5.5, about 1.2 nA rms with the 0.53 nA of the chain, against 3 nA.
+* Offset: with ``amb_en`` high the servo nulls ``tia_out`` against ``vref_pa`` to within the OTA's offset, which replaces the TIA's and the reference filters' offsets.
+* Supply current: 0.5 uA into the local PMOS diode, 1.5 uA in the source, 0.1 uA in the OTA and about 0.1 uA in the NMOS follower, 2.2 uA in darkness against 3 uA. It flows with ``amb_en`` low too, for the preset loop.
+
+The release timer is logic beside the correlator under one top, ``wakectl``.
+It counts clocks while the synchronised comparator output is high and asserts ``release`` after 80 (20 us at 4 MHz), longer than the 14 us of ones that the longest valid code holds, and drops it at the first low sample.
+``release`` resets low.
+``release`` only ever follows a step up in light, so a step down (the servo over-cancelling, ``tia_out`` below Vref, ``out`` low) is undone by the 1x loop alone.
+
 Correlator
 ~~~~~~~~~~
 
-The correlator synchronises the comparator output with two flops and shifts it into a 64-sample history, newest sample in s[0].
+``wakectl`` synchronises the comparator output with two flops for both the correlator and the release timer.
+The correlator shifts the synchronised sample into a 64-sample history, newest sample in s[0].
 At every clock it counts the k in 0..15 for which s[4k] equals code[k] (code[15] is sent first) and sets wake when the count reaches 15.
 Wake stays set until rst_n.
 
@@ -152,7 +221,7 @@ Start-up and link timing
 Verification
 ------------
 
-``signoff/wakerx.toml`` (kind models) includes the locked limits, lists the leaf cells bias, core, follower and comparator, and runs the benches below at tt, slow (ss, 1.08 V, 0 C, wcs passives) and fast (ff, 1.32 V, 70 C, bcs passives).
+``signoff/wakerx.toml`` (kind models) includes the locked limits, lists the leaf cells bias, core, follower, comparator and canceller, and runs the benches below at tt, slow (ss, 1.08 V, 0 C, wcs passives) and fast (ff, 1.32 V, 70 C, bcs passives).
 Every bench takes the photodiode model, the 1 uA reference and the supply through 5 Ohm.
 
 ========= ============================================================================= ===================================
@@ -167,21 +236,41 @@ psr       vdd to the differential follower outputs, whole and one block at a tim
 link      whole chain and correlator in d_cosim, 24 bits, 24 us dark, ripple            bit_errors, wake_us, dark_toggles
 supply    dark transient at 1.2 V                                                       idd_ua
 powerup   10 us supply ramp in darkness                                                 ready_us
-headroom  every MOS device, dark and at 25 nA (command bench)                           vds_margin_mv, vds_margin_lit_mv
+headroom  every MOS device, dark, at 25 nA, and with the canceller cancelling 1 uA    vds_margin_mv, vds_margin_lit_mv,
+          (command bench)                                                               vds_margin_amb_mv,
+                                                                                        vds_margin_canceller_mv
 model     block runs and light steps at the corner and at 70 C, the model's fit and     noise_error_pct, sens_na,
           long records, and the noise-free transistor link 1 nA either side of the      decode_peak_na, link_below_errors,
           model's decoding peak                                                         link_above_errors, trim_step_na
 trim      30 samples each trimmed by successive approximation at 27 C and 1.2 V, then   trim_code, trim_rise_na, trim_fall_na,
           read at the corner                                                            trim_end_code
 trim_curve rising threshold at nine codes from 0 to 31                                  rise_codeN_na, span_na
-rtl       the correlator's self-checking testbench in Icarus (no corner)                mismatches, checks, unknowns
-flow      the correlator through ORFS on ihp-sg13g2, timed slow and fast                violations, setup_slack_ns, hold_slack_ns
+servo     Tian probe between the canceller's output and in, the null, and the chain's   servo_pm_deg, servo_fc_khz,
+          transfer at 100 Hz with the servo on and held                                  servo_null_mv, flicker_db
+recovery  1 uA light step with the canceller on and wakectl in d_cosim                  recovery_us
+rtl       wakectl's self-checking testbench in Icarus (no corner)                       mismatches, checks, unknowns
+flow      wakectl through ORFS on ihp-sg13g2, timed slow and fast                       violations, setup_slack_ns, hold_slack_ns
 ========= ============================================================================= ===================================
 
 The threshold, trim and psr rows also run 30 mismatch samples at each corner, the headroom and psr rows run at 0 and 70 C with 1.08 and 1.32 V at each corner, and the psr rows with a 1 pF and a 5 pF photodiode.
 Every row of the specification runs at the default trim code.
 The crossing of ss transistors with bcs passives at 0 C and 1.08 V is a fourth corner of the sign-off, because an own row misses there.
 ``make crossings`` runs each block's shortest benches once at all seven crossings, outside CI.
+
+The specification's rows run with ``amb_en`` low and ``release`` low, the canceller's default state, because a running servo would track the threshold ramp and the 10 kHz transfer.
+The canceller has own rows at tt, slow and fast:
+
+* link with ``amb_en`` high, in darkness and under 1 uA of steady light with the servo settled at the operating point: no bit error, wake within 2 us, no comparator edge in the darkness after the last light edge beyond the final fall (link bench with parameters, ``wakectl`` in d_cosim so that ``release`` comes from the logic);
+* psr at 1 and 10 MHz with ``amb_en`` high and 1 uA of light, with 1, 2 and 5 pF photodiodes, at most -20 dB;
+* input-referred noise with 1 uA of light at most 3 nA, the light's shot noise 2 q I entering as an equivalent source;
+* servo loop gain by a Tian probe between the canceller's output (``cancel``) and ``in``, on the ``chain`` that ``wakerx`` joins: margin at least 45 degrees and crossover 5 to 20 kHz;
+* rejection of 100 Hz flicker at least 30 dB, the closed servo's transfer at 100 Hz against that with ``amb_en`` low, under 1 uA of light;
+* recovery at tt after 1 uA of light steps on in 1 us, with the photodiode's forward junction and ``wakectl``: ``out`` back low and staying low within 200 us;
+* supply current with ``amb_en`` high in darkness at most 50.0 uA at tt, 3 uA above the 47.0 uA that the receiver drew before the canceller;
+* the servo's null (``tia_out`` less ``vref_pa``) within 8 mV at mean plus and minus 3 sigma of 30 samples, 13 nA at the fast corner's R_F, the room that the falling threshold leaves above 4 nA there;
+* the canceller's own devices' headroom with it cancelling 1 uA, at both ends of the temperature and supply ranges.
+
+The CPU time of each new bench is in the Design review document, under CPU time.
 
 The core is drawn by ``layout/core.py`` from the kit's PCells (91.6 um by 55.0 um).
 ``signoff/core.toml`` (kind analog) judges its DRC, LVS and extraction, an own row on the core with its bias (``core_ac``), our own measurement of LU.b and the wide-metal spacing rules (``layout/kit_rules.py``), and the kit's KLayout LVS deck (``layout/klayout_lvs.py``).
@@ -195,10 +284,12 @@ It also reads the trim step from two light ramps at codes 10000 and 10001.
 
 The correlator has a self-checking testbench around its own reference model (``benches/rtl/``), and ``flow/run.py`` takes it through the kit's stock OpenROAD flow at 4 MHz and times the routed result at the slow and fast corners with a 5 % derate.
 
-Five faults are planted, each a patch in ``tests/faults/``:
+Seven faults are planted, each a patch in ``tests/faults/``:
 
 * R_F's stripes drawn at a quarter of their length, which fails the transimpedance row at fast (110.3 dBOhm). On a patched copy run with ``signoff sim`` at tt the model reads R_F as 0.226 MOhm against 0.905 MOhm and then stops, because its light steps never trip the comparator, so its rows fail too.
 * trim4's two sources drawn at the old single threshold source's size, which fails the rising threshold at fast.
 * trim4's diode and dump switch swapped, so the largest trim source is steered the wrong way, which fails the trimmed rising threshold at slow.
 * One missing via in the core, which fails LVS in ``signoff/core.toml``.
 * The correlator's history fed from the first synchroniser flop, which fails the logic testbench.
+* The release timer's count left standing over a dark sample, which fails the logic testbench.
+* The canceller's freeze switches gated the wrong way round, so the servo learns the code's ones as ambient light, which fails the link with ``amb_en`` high.

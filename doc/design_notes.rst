@@ -266,3 +266,76 @@ The comparator's first-stage node has a time constant of about 2 us near its tri
 A light step held at 22.5 nA tripped the transistors after 14.7 us, and one at 22.0 nA did not trip in 25 us, while the thresh bench's 1 nA/us ramp reads 24.5 nA (scratch runs of the chain at tt before the bias lines were changed, not kept).
 The ramp therefore reads the rising threshold about 2 nA high and the falling threshold low, which errs safe for the 40 nA and 4 nA limits and leaves more than 4 nA to the 12 nA limit.
 The bench is left as it is, and this is still open.
+
+The servo's operating point can be frozen
+-----------------------------------------
+
+With ``amb_en`` high, every operating point that ngspice found for the whole receiver under light had the servo frozen.
+``vint`` had drifted to ground, V_c sat at the PMOS follower's Vsg below Vref, the canceller sank current from ``in``, ``tia_out`` sat high, ``out`` was high, and the freeze held it all.
+That state is consistent at DC, and in the circuit ``release`` gets out of it after 20 us.
+``.nodeset`` on ``out`` and ``vint`` did not steer the solver away from it.
+The canceller's freeze input is therefore a port of ``chain`` (``wakerx`` joins it to ``out``), so the AC benches hold it low as the comparator holds it in darkness, and the transient benches hold the canceller's ``learn`` node with ``.ic`` for the operating point only, without ``uic``.
+A first version held ``release`` high for the operating point instead.
+That stopped working once ``release`` no longer moved the OTA's tail (see below), because ten source fingers against one sink finger balance only with the pair steered about 80 mV off, which started the link about 90 nA over-cancelled.
+
+A behavioural amb_en stopped the operating point converging
+------------------------------------------------------------
+
+``amb_en`` was first a B-source that followed the rail, as a logic gate on the rail would.
+With 1 uA of light the operating point then failed (dynamic and true gmin stepping and source stepping all failed) and ngspice fell back to a transient operating point, which ended in the frozen state above.
+With a plain DC source, source stepping converges (scratch copies of the link bench at tt).
+``amb_en`` is a static pin, so every bench drives it from a DC source through 1 kOhm.
+
+The canceller's rail got in through its 1.5 uA source
+------------------------------------------------------
+
+The first psr run with ``amb_en`` high and 1 uA gave -16 dB at 1 MHz at tt and -10 dB at slow.
+Probes on every branch into V_c (a scratch copy of the canceller) showed the 1.5 uA source injecting 0.38 uA per volt of rail at tt and 0.89 uA at slow.
+Its gate line followed the rail only to 0.9 % at 1 MHz, because of the line's few fF to ground against a 12 uS diode and 1 pF to vdd, and 30 uS of gm turned the rest into current.
+At slow the source also had only 0.17 V across it with V_c at 0.91 V.
+The line now has 4 pF to vdd, V_c has 10 pF to vss in place of 2 pF, and R_s is 0.2 MOhm in place of 0.25 MOhm, which lowers V_c at slow.
+The worst of the rows is now -22.4 dB at 1 MHz (slow, 5 pF photodiode).
+
+The sense resistors carried the canceller's rail into tia_out
+--------------------------------------------------------------
+
+With ``amb_en`` low the canceller's own rail still reached the follower outputs at -35 to -40 dB at 1 MHz, because the pairs' gate-drain capacitance lifts the sense nodes with the rail and R_iso passes that to ``tia_out`` and ``vref_pa``.
+0.5 pF from each sense node to vss shunts it, with a pole at 320 kHz that the servo does not see.
+
+The preset missed by 17 mV at fast
+----------------------------------
+
+The OTA's sink mirror runs at 5 nA, and a 1 um by 4 um device sat at a Vgs of 50 to 100 mV, out of saturation, so the mirror's gain was 1.15 at tt and 1.5 at fast and the preset held V_c 17 mV below ``vref_pa`` at fast.
+The mirror is now 1 um by 40 um, and the preset lands within 1.4 to 3.9 mV (scratch operating points).
+
+Changing the OTA's current kicked the integrator
+------------------------------------------------
+
+The first canceller froze by steering its tail to the rail and released by adding a ninefold tail.
+When ``release`` dropped, ``vint`` fell 9 mV in about 2 us, the cancel current fell about 25 nA, and the first one bit tripped ``out`` and froze the servo until the next release.
+The sink path has one more mirror node than the source path (about 3 us at 5 nA), so whenever the OTA's current changes, the two paths settle at different rates, and the charge left on ``vint`` is the change in output current times that lag, whatever the rate.
+The OTA now runs at one current, and switches in its output devices freeze it or add nine fingers a side.
+
+Switches on the integrator leak or inject
+-----------------------------------------
+
+An lv NMOS at zero Vgs passes about 17 nA per square when fast and hot.
+Minimum NMOS switches in the output devices' drains leaked 2.3 nA into ``vint`` there, which the OTA answered with a null of 9 to 21 mV.
+Long switches leaked less but injected their channel charge into ``vint`` (about 135 fC from a 0.5 um by 40 um switch, 27 mV), which again tripped the link when ``release`` dropped.
+The source and sink devices are now cut in their sources by small PMOS and NMOS switches, and the nine sink fingers have a minimum switch in their drain and a long one in their source, so the off stack leaks about 0.25 nA at fast and the switch on ``vint`` is small.
+Nine source fingers alone were tried, since ``release`` only follows a step up in light, and left the loop 80 mV off balance while ``release`` was high.
+The null with the servo settled is now 1.4, 1.3 and -0.7 mV in darkness and 4.7, 5.0 and 2.7 mV with 1 uA (tt, slow, fast, servo bench without mismatch).
+
+The servo's null under mismatch
+-------------------------------
+
+With a 16 um2 pair and 4 um2 output mirrors the null spread with a sigma of 1.75 mV (8 samples at tt and fast), because in weak inversion a mirror's threshold mismatch refers to the input one to one.
+Four times the area on every OTA device halved that, and 30 samples of the present canceller give a sigma of 1.28 mV and a mean of 1.45 mV at tt (``signoff sim`` of the servo bench with ``--samples 30``).
+A further fourfold would put the PMOS loads' pole near the crossover with ``release``, so the rest is left to the row.
+
+A link without wake voided its whole run
+----------------------------------------
+
+``measure.py`` used to exit non-zero when the wake never rose, which voided every figure of that run, the bit errors included.
+The canceller's planted fault then showed as a run that gave no value, which the sign-off does not count as a catch, although the link missed 12 bits (scratch copy with the patch at tt).
+It now prints the figures it measured and names the missing event on stderr, so that row reads as not measured and fails on its own, and the others are judged.

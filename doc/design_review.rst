@@ -284,7 +284,7 @@ Review of the later modes
 -------------------------
 
 The plan for the trimmed threshold, the ambient-light canceller and the standby mode was read by one fresh reviewer with only the specification, the plan and the README's results, by hand calculation.
-Only the trim is built so far.
+The trim and the canceller are built, and standby is not.
 
 .. list-table::
    :header-rows: 1
@@ -304,22 +304,87 @@ Only the trim is built so far.
      - With the canceller running, the threshold ramp and the 10 kHz transfer measure the servo.
      - high
      - The specification's rows run with the canceller held at its dark point.
-     - The canceller is not built.
+     - Every bench of the specification's rows ties ``amb_en`` and ``release`` low, and the canceller's rows run with ``amb_en`` high as parameters of the same benches, so the specification's rows hold with the canceller in the receiver.
    * - M3
      - A resistor-fed canceller of 0.45 MOhm cannot supply 1 uA at slow.
      - high
      - R_s at most 0.36 MOhm at slow.
-     - The canceller is not built.
+     - R_s is 0.2 MOhm at tt. amb_link_bit_errors, amb_link_wake and amb_link_dark_toggles with 1 uA at slow: met, and the headroom bench's run cancelling 1 uA leaves the canceller's 1.5 uA source 47 mV of margin at slow.
    * - M4
      - Recovery from a 1 uA light step is slew-limited to about 250 us.
      - medium
-     - Release raises the transconductor's tail tenfold.
-     - The canceller is not built.
+     - Release raises the transconductor's output transconductance and slew tenfold, by nine more output fingers a side rather than the tail (see the canceller review, A8).
+     - amb_recovery at tt: met, 40.6 us (scratch run of the recovery bench).
    * - M5
      - A 1.5 nA trim step leaves no room in 25 +/- 2.5 nA once the search's step error and the drift to the corners are added.
      - medium
      - Five bits of about 0.75 nA (0.71 nA from the transistors at tt, model bench), default code 10000, a search that keeps the nearer of its last two codes, on narrow ramps.
      - trim_rise, trim_rise_mismatch, trim_fall_mismatch and trim_end_code at tt, slow and fast: met. Worst trimmed rising threshold 22.75 nA at slow (mean minus 3 sigma), falling 14.5 nA at fast, no sample at an end code. The 25 +/- 1.5 nA stretch row is missed at slow (22.75 nA). The drift from 27 C and 1.2 V to slow is about -1.2 nA, twice the -0.56 nA of the case. The trim_msb_swapped fault fails trim_rise at slow.
+
+Review of the canceller plan
+----------------------------
+
+The canceller's plan (Architecture, "Ambient-light canceller", as first written) was read by one fresh reviewer with only the specification and the plan, by hand calculation.
+The reviewer worked the servo loop, the range at slow, the recovery, the supply coupling into ``in``, the freeze and CPU time through it.
+Each finding is listed below with what was built and the run that covers it.
+Figures are from ``signoff sim`` runs of the project's benches on the extracted core unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - A1
+     - The followers' gain falls under light, so the crossover drops to 4.2 kHz at fast with 1 uA, below the 5 kHz floor.
+     - high
+     - The NMOS follower's load is 4 MOhm (was 2 MOhm), so it takes less of the 1.5 uA, and R_s is 0.2 MOhm. The loop's gain is written with the followers' gain a below 1.
+     - servo_crossover and servo_margin in darkness and with 1 uA at tt, slow and fast: 7.7 to 12.4 kHz and 66 to 76 degrees (servo bench).
+   * - A2
+     - When 1 uA of light goes off, the servo over-cancels, ``tia_out`` sits low, ``out`` stays low and ``release`` never comes, so the receiver is blind for 0.22 to 0.37 ms.
+     - medium
+     - None yet. ``release`` follows only a step up in light. A low-side detector or a faster 1x slew would be needed.
+     - Not a row. A scratch run of the recovery bench with the light stepping off is recorded in the design notes.
+   * - A3
+     - With ``amb_en`` high the threshold takes the OTA's whole offset, mirrors included, and no mismatch row covers it.
+     - medium
+     - Every OTA device has four times the area of the first cut (pair 64 um2, output mirrors 16 and 40 um2).
+     - servo_null_mismatch: ``tia_out`` less ``vref_pa`` within 8 mV at mean plus and minus 3 sigma of 30 samples at tt, slow and fast.
+   * - A4
+     - With ``amb_en`` high the operating point also has a frozen solution, on which psr and noise would pass with no gain in the TIA.
+     - medium
+     - The canceller's freeze input is a port of ``chain``. The AC benches hold it low, and the transients hold the canceller's ``learn`` node with ``.ic`` for the operating point only.
+     - servo_null_mismatch and the servo bench's null (1.4 mV at tt in darkness) show the servo learning in the AC benches. The links with ``amb_en`` high decode from their first bit.
+   * - A5
+     - At slow with 1 uA the 1.5 uA source keeps too little room, and no bench reads headroom with the canceller on.
+     - medium
+     - R_s 0.2 MOhm lowers V_c at slow. The headroom bench has a third run with ``amb_en`` high and 1 uA cancelled.
+     - amb_headroom: the canceller's own devices at 0 and 70 C and 1.08 and 1.32 V at tt, slow and fast.
+   * - A6
+     - The series switch's polarity was not set. An NMOS cannot pass 0.89 V at 1.08 V, and a PMOS in a well on vdd barely turns on in darkness.
+     - medium
+     - A transmission gate, its PMOS in a well on V_c.
+     - servo rows at slow, amb_link rows at slow with 1 uA: met.
+   * - A7
+     - When ``amb_en`` rises, the preset's offset appears across R_s as a current step of up to 22 nA at tt and 29 nA at fast (3 sigma).
+     - low
+     - None. The datasheet asks for 50 us after ``amb_en`` rises before a code is expected.
+     - Not run.
+   * - A8
+     - Dumping the tail to freeze lets the output mirror's node sag, and every unfreeze adds cancel current of one sign.
+     - low
+     - The OTA runs at one current, and switches in its output devices freeze and release it (see the design notes).
+     - amb_link rows with 1 uA at tt, slow and fast: no bit error.
+   * - A9
+     - ``release`` and ``out`` move the tail whatever ``amb_en`` is, so a release with ``amb_en`` low would wind the integrator up.
+     - low
+     - None needed. The canceller's gates take ``hold`` and ``faster`` with ``amb_en`` high only, so with ``amb_en`` low the tail runs the preset pair and ``release`` does nothing.
+     - Read in circuits/canceller.sp. No row.
+
+The reviewer also worked through and found sound the servo's margin with the TIA loop, the TIA's margin with R_s at its input, V_c's range in darkness, the recovery from a step on (about 50 us), the code's mean, the noise with 1 uA (about 1.2 nA), the ripple through V_c at 10 MHz, the state with ``amb_en`` low, and the CPU time.
 
 CPU time
 --------

@@ -234,11 +234,12 @@ def test_script_prints_figures(tmp_path):
     assert "dark_toggles = 0" in result.stdout
 
 
-def test_script_fails_without_wake(tmp_path):
+def test_script_leaves_out_a_wake_that_never_came(tmp_path):
     write(tmp_path / "link.dat", link_record(wake_at=1.0), ["out", "wake", "light", "half"])
     result = run_script(tmp_path, "link")
-    assert result.returncode != 0
     assert "wake_us" not in result.stdout
+    assert "bit_errors = 0" in result.stdout
+    assert "no event for wake_us" in result.stderr
 
 
 def test_script_fails_without_data(tmp_path):
@@ -253,8 +254,8 @@ def test_script_prints_recovery(tmp_path):
     assert "recovery_us = 37" in result.stdout
 
 
-def test_script_fails_without_recovery(tmp_path):
+def test_script_leaves_out_a_recovery_that_never_came(tmp_path):
     write(tmp_path / "recovery.dat", recovery_record(high=((5.2e-6, 1.0),)), ["out", "release", "light", "half"])
     result = run_script(tmp_path, "recovery")
-    assert result.returncode != 0
     assert "recovery_us" not in result.stdout
+    assert "no event for recovery_us" in result.stderr

@@ -5,8 +5,10 @@ It watches an off-chip photodiode and raises a wake flag when a 16-bit on-off-ke
 It runs from the 1.2 V always-on rail, which also feeds the always-on logic, and draws 47 uA at typical.
 
 The analog chain is hand-written SPICE in sg13_lv MOS, sized from gm/ID tables that `gmid/sweep.py` builds from ngspice sweeps.
-A folded-cascode TIA with an rhigh feedback resistor holds the photodiode at a ground-referenced Vref, a cascoded post-amplifier compares its output with the same Vref, two source followers shift the difference down, and a comparator with a resistor-set threshold and hysteresis drives a SystemVerilog correlator.
+A folded-cascode TIA with an rhigh feedback resistor holds the photodiode at a ground-referenced Vref, a cascoded post-amplifier compares its output with the same Vref, two source followers shift the difference down, and a comparator with a resistor-set threshold and hysteresis drives the SystemVerilog logic, a correlator and the canceller's release timer.
 The comparator's threshold can be trimmed in 32 steps of about 0.7 nA by a static five-bit code, and the default code 10000 gives the untrimmed threshold.
+An ambient-light canceller, switched on by `amb_en`, feeds the steady part of the photocurrent into `in` through an rhigh resistor, so the receiver keeps decoding under up to 1 uA of steady light.
+It learns only while the comparator output is low, and a release timer in the logic unfreezes it after 20 us of light.
 The TIA and post-amplifier form the cell `core`, which `layout/core.py` draws from the kit's PCells (91.6 um by 55.0 um, 5042 um2).
 
 ```
@@ -15,9 +17,11 @@ The TIA and post-amplifier form the cell `core`, which `layout/core.py` draws fr
  photodiode --> in --> tia --> tia_out --> postamp --> pa_p, pa_n --> followers --> cmp_p, cmp_n
  (2 pF)         ^             |    ^ vref_pa                                            |
                 +-- R_F||C_F -+ fb                                                      v
-                            code[15:0], clk 4 MHz, rst_n --> correlator <-- out <-- comparator <-- trim[4:0]
-                                                                  |
-                                                                 wake
+                 ^                                                                      v
+                 +---- canceller <-- tia_out, out, amb_en, release            comparator <-- trim[4:0]
+                                                                                        |
+                            code[15:0], clk 4 MHz, rst_n --> wakectl <----------------- out
+                                                     (correlator, release timer) --> wake, release
 ```
 
 ![core layout](doc/core_layout.png)
@@ -64,7 +68,7 @@ Each of 30 mismatch samples is trimmed at 27 C and 1.2 V with the corner's proce
 | Samples whose search ends at code 0 or 31 | 0 | 0 | 0 | 0 |
 | Trimmed rising threshold, mean -/+ 3 sigma (nA, stretch) | 23.5 to 26.5 | met | missed, 22.7 | met |
 
-The Python model and the correlator give these figures in the same run.
+The Python model and the logic give these figures in the same run.
 
 | Figure | Source | Limit | Value |
 |---|---|---|---|
@@ -77,11 +81,11 @@ The Python model and the correlator give these figures in the same run.
 | False wakes in 1 s of steady light from 0 to 24.7 nA, 70 C, with ripple | model | | none |
 | Correlator cycles that differ from the reference model | RTL, Icarus | 0 | 0 of 41747 |
 | Cycles with an unknown output after reset | RTL, Icarus | 0 | 0 |
-| Routing and antenna violations of the correlator | routed layout | 0 | 0 |
+| Routing and antenna violations of `wakectl` | routed layout | 0 | 0 |
 | Worst setup slack, slow and fast with 5 % derate (ns) | routed layout | at least 0 | 23.5 |
 | Worst hold slack, slow and fast with 5 % derate (ns) | routed layout | at least 0 | 0.10 |
 
-The link figures come from the whole transistor circuit and the correlator in ngspice's d_cosim, under 50 mV peak-to-peak 10 MHz supply ripple.
+The link figures come from the whole transistor circuit and `wakectl` in ngspice's d_cosim, under 50 mV peak-to-peak 10 MHz supply ripple.
 The sign-off also runs every row at a fourth corner, ss transistors with bcs passives at 0 C and 1.08 V, where every row of the specification is met, and the own headroom and supply rows at 0 and 70 C with 1.08 and 1.32 V.
 Two own rows are missed, both tighter than the specification: the post-amplifier's cascode is 5.8 mV short of its headroom guard at ss, 70 C, 1.08 V, and the 10 MHz supply gain at mean plus 3 sigma reaches -25.7 dB against -26 dB at the fourth corner.
 The -30 dB stretch row at 1 MHz is met at every corner, and the one at 10 MHz is missed only at the fourth corner (-28.5 dB).
@@ -101,13 +105,18 @@ The datasheet (`doc/datasheet.rst`) gives every row at every corner with the mai
 | in | input | photodiode cathode (anode on vss) |
 | out | output | comparator bit stream, rail to rail, low in darkness |
 | trim4 .. trim0 | input | threshold trim code, static logic levels, trim4 the most significant bit; 10000 is the untrimmed threshold |
+| amb_en | input | ambient-light canceller on (high) or held at its dark point (low), a static logic level |
+| release | input | unfreezes the canceller and speeds it up tenfold, from `wakectl`; low when the canceller is held |
 
 The drawn `core` has separate supply pins for the TIA (`vdd`) and the post-amplifier (`vdd_pa`), which the top level joins.
 
-The correlator (`rtl/correlator.sv`) takes `clk` (4 MHz), `rst_n` (asynchronous, active low), `din` (the comparator's `out`) and `code[15:0]`, with `code[15]` sent first.
+The logic top `wakectl` (`rtl/wakectl.sv`) takes `clk` (4 MHz), `rst_n` (asynchronous, active low), `din` (the comparator's `out`) and `code[15:0]`, with `code[15]` sent first, and drives `wake` and `release`.
+It synchronises `din` once for the correlator (`rtl/correlator.sv`) and the release timer (`rtl/release_timer.sv`).
 Its history resets to zeros, so darkness reads as a run of zeros and steady light as a run of ones.
 A code must therefore hold between 2 and 14 ones, or darkness or steady light would match 15 of its 16 bits.
 Wake stays asserted until `rst_n`.
+`release` rises after 80 synchronised samples of light in a row (20 us) and falls at the first dark one.
+After `amb_en` rises, the canceller needs about 50 us before a code is expected, because it starts from its dark point.
 
 ## Building and testing
 
@@ -116,24 +125,24 @@ The build installs pytest, gdstk, the klayout Python package, numpy and matplotl
 The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` means signed off.
 
 ```
-make          # gm/ID tables, the correlator image for d_cosim, the core's GDS, then signoff run on every configuration in signoff/
+make          # gm/ID tables, the logic's image for d_cosim, the core's GDS, then signoff run on every configuration in signoff/
 make test     # the project's own tests, then signoff run on every configuration, then signoff/pending
 ```
 
 `.ci/run` installs what the build uses and runs `make test` with an empty HOME.
 `make crossings` runs each block's shortest benches at seven crossings outside CI, `make plot` redraws the layout picture, and `make datasheet` redraws the datasheet's curves and table of rows from the last `signoff run` of `signoff/wakerx.toml`.
 
-The correlator's place and route (`flow/run.py`, run by the sign-off as the flow bench) uses the stock OpenROAD flow scripts under `$FLOW_HOME`.
+The place and route of `wakectl` (`flow/run.py`, run by the sign-off as the flow bench) uses the stock OpenROAD flow scripts under `$FLOW_HOME`.
 The flow's own `make lvs` is not run: the ihp-sg13g2 platform leaves its KLayout LVS deck unset, so the target prints that LVS is not supported and compares nothing.
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit per block, and `wakerx.sp` with the chain and the top level |
 | layout/ | the core's layout script, its picture, and our own LU.b, wide-metal spacing and KLayout LVS measurements |
-| benches/ | ngspice testbenches, the photodiode model, `measure.py` for the link and powerup figures, `headroom.py`, and the correlator's testbench (`rtl/`, run by `rtl.py`) |
+| benches/ | ngspice testbenches, the photodiode model, `measure.py` for the link, powerup and recovery figures, `headroom.py`, and the logic's testbench (`rtl/`, run by `rtl.py`) |
 | model/ | the Python model: its block runs (`sims.py`), its equations (`receiver.py`) and its bench (`bench.py`) |
-| rtl/ | the correlator |
-| flow/ | the correlator's OpenROAD flow settings and the script that runs and times it |
+| rtl/ | `wakectl`, the correlator and the release timer |
+| flow/ | the OpenROAD flow settings of `wakectl` and the script that runs and times it |
 | gmid/ | gm/ID sweep and look-up |
 | signoff/ | the sign-off configurations (`wakerx.toml`, `core.toml`, `crossings/wakerx.toml`), the locked limits, the pending list and the records of attempts at its rows (`attempts/`) |
 | doc/ | datasheet, architecture, design review, design notes, crossings, the layout picture, and the datasheet's curves with their script (`plots/`) |
