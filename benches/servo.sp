@@ -25,9 +25,10 @@ vinj in x dc 0 ac 1
 iinj 0 x dc 0 ac 0
 
 .control
-* the servo's null, which the threshold sees in place of the TIA's offset
+* the servo's null at the post-amplifier's outputs, which the comparator sees
+* in place of the TIA's and post-amplifier's offsets
 op
-let servo_null_mv = (v(tia_out) - v(xdut.vref_pa)) * 1e3
+let servo_null_mv = (v(xdut.pa_p) - v(xdut.pa_n)) * 1e3
 echo "servo_null_mv = $&servo_null_mv"
 
 ac dec 20 10 10meg

@@ -1,5 +1,5 @@
 * canceller: ambient-light servo that feeds the steady photocurrent into in through R_s
-.subckt canceller vdd vss cancel tia_out vref_pa out amb_en release nb pb
+.subckt canceller vdd vss cancel outp outn vref_pa out amb_en release nb pb
 
 * bias diode
 xdiode pb pb vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; unit PMOS diode, 0.5 uA sunk by the bias
@@ -7,14 +7,16 @@ xdiode pb pb vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8
 * into current at vc. The line's few fF to ground left 0.9 % at 1 MHz with 1 pF.
 xcpb pb vdd cap_cmim w=52u l=52u ; 4 pF
 
-* input isolation
-* The pair's gates would load tia_out at the TIA's crossover, so each input
-* comes through 1 MOhm, which also keeps the 10 MHz ripple out of the servo.
-xriso_p tia_out sense_p vss rhigh w=0.5u l=338u b=0 m=1 ; 1 MOhm
-xriso_n vref_pa sense_n vss rhigh w=0.5u l=338u b=0 m=1 ; 1 MOhm
-* The pairs' gate-drain capacitance lifts the sense nodes with the rail, and
-* through R_iso that reached tia_out and vref_pa at -35 dB.
-xcsense_p sense_p vss cap_cmim w=18u l=18u ; 0.5 pF, 320 kHz
+* sensing
+* The servo senses the post-amplifier's outputs, which carry tia_out less
+* vref_pa 2.6 times larger at about 26 kOhm. Through 1 MOhm at tia_out it cost
+* 15 % of the TIA's bandwidth, and at vref_pa it slowed start-up past 50 us.
+* The divider brings the difference back to about 1, so the loop keeps its
+* crossover, and the 0.5 pF keep the pairs' rail coupling off the outputs.
+xriso_p outp sense_p vss rhigh w=0.5u l=338u b=0 m=1 ; 1 MOhm
+xriso_n outn sense_n vss rhigh w=0.5u l=338u b=0 m=1 ; 1 MOhm
+xrdivide sense_p sense_n vss rhigh w=0.5u l=406u b=0 m=1 ; 1.2 MOhm, 0.375 of the outputs' difference
+xcsense_p sense_p vss cap_cmim w=18u l=18u ; 0.5 pF
 xcsense_n sense_n vss cap_cmim w=18u l=18u ; 0.5 pF
 
 * servo pair
@@ -24,7 +26,7 @@ xpair_an right sense_n source_a vss sg13_lv_nmos w=8u l=8u ng=1 as=2.32p ad=2.32
 * preset pair
 * With amb_en low the tail runs this pair instead, which holds V_c at vref_pa,
 * so the servo starts from darkness when amb_en rises.
-xpair_bp left sense_n source_b vss sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; offset only moves the start point
+xpair_bp left vref_pa source_b vss sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; a few fF on vref_pa, offset only moves the start point
 xpair_bn right vc source_b vss sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * loads and output mirrors

@@ -12,7 +12,7 @@ xcore vdd vdd_pa vss in vref_tia vref_pa tia_out fb pa_p pa_n nb_tia pb_tia pc_t
 xfollow_p vdd_sf vss pa_p cmp_p nb_sf follower
 xfollow_n vdd_sf vss pa_n cmp_n nb_sf follower
 xcmp vdd_cmp vss cmp_p cmp_n out pb_cmp trim4 trim3 trim2 trim1 trim0 comparator
-xamb vdd_amb vss cancel tia_out vref_pa freeze amb_en release nb_amb pb_amb canceller
+xamb vdd_amb vss cancel pa_p pa_n vref_pa freeze amb_en release nb_amb pb_amb canceller
 
 * routing between blocks
 cw_pa_p pa_p vss 5f

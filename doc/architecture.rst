@@ -21,7 +21,7 @@ Everything runs from the 1.2 V always-on rail, which also feeds the always-on lo
    photodiode --> in --> tia --> tia_out --+--> postamp --> pa_p, pa_n --> follower x2 --> cmp_p, cmp_n
    (2 pF, dark)   ^  ^                     |     ^ vref_pa                                      |
                   |  +-- R_F || C_F <-- fb-+  (joined in wakerx)                                v
-                  +----- canceller <-- tia_out, vref_pa, out        amb_en, release     out <-- comparator <-- trim[4:0]
+                  +----- canceller <-- pa_p, pa_n, vref_pa, out     amb_en, release     out <-- comparator <-- trim[4:0]
                                                                                          |
                      code[15:0], clk (4 MHz), rst_n --> wakectl (correlator, release timer) --> wake, release
 
@@ -44,7 +44,7 @@ core         vdd vdd_pa vss in vref_tia vref_pa tia_out fb outp outn nb_tia pb_t
              nb_pa pb_pa nc_pa
 follower     vdd vss in out nb                                                                  4 uA each
 comparator   vdd vss inp inn out pb trim4 trim3 trim2 trim1 trim0                               8 uA
-canceller    vdd vss cancel tia_out vref_pa out amb_en release nb pb                            1.7 uA
+canceller    vdd vss cancel outp outn vref_pa out amb_en release nb pb                          1.7 uA
 chain        vdd vdd_pa vdd_sf vdd_cmp vss iref in out tia_out fb trim4 trim3 trim2 trim1 trim0 49 uA
              vdd_amb cancel amb_en release freeze
 wakerx       vdd vss iref in out trim4 trim3 trim2 trim1 trim0 amb_en release                  49 uA
@@ -116,9 +116,9 @@ Its output reaches ``in`` through an rhigh resistor R_s from a ground-referenced
 
 .. code-block:: text
 
-   tia_out --R_iso--+                                          +-- C_c (10 pF) to vss
-                    pair A --+                                 |
-   vref_pa --R_iso--+        +--> symmetric OTA --> vint --> NMOS follower --> gate --> PMOS follower --> vc --> switch --> R_s --> cancel (= in)
+   pa_p ----R_iso--+                                           +-- C_c (10 pF) to vss
+                   R_div   pair A --+                          |
+   pa_n ----R_iso--+        +--> symmetric OTA --> vint --> NMOS follower --> gate --> PMOS follower --> vc --> switch --> R_s --> cancel (= in)
    vref_pa, vc ---> pair B --+    (C_int 5 pF)      (drain on vc)   (4 MOhm to vss)   (well on vc)   ^    (amb_en)  (0.2 MOhm)
                                                                                                     |
                                                                             1.5 uA PMOS source -----+
@@ -136,7 +136,8 @@ The 1.5 uA source is where the rail gets into V_c.
 Its gate line must follow the rail, or its 30 uS of gm turns the remainder into current, so the local diode's line has 4 pF to vdd, and V_c has 10 pF to vss (16 kOhm at 1 MHz).
 
 The integrator is a symmetric OTA (NMOS pair, PMOS diode loads, 10:1 output mirrors) into a 5 pF MIM capacitor at ``vint``.
-Pair A compares ``tia_out`` with ``vref_pa``, each through 1 MOhm of rhigh and 0.5 pF to vss, so that the pair's gate capacitance does not load ``tia_out`` at the TIA's crossover and the pair's own gate-drain coupling of the rail does not reach ``tia_out`` and ``vref_pa``.
+Pair A senses the post-amplifier's outputs, which carry ``tia_out`` less ``vref_pa`` 2.6 times larger at about 26 kOhm, each through 1 MOhm of rhigh, with a 1.2 MOhm divider between the two sense nodes that brings the difference back to about one times ``tia_out`` less ``vref_pa``, and 0.5 pF from each to vss against the pairs' own coupling of the rail.
+The plan sensed ``tia_out`` and ``vref_pa`` through the same resistors. At the TIA's crossover that was a 1 MOhm load on ``tia_out``, which cost 15 % of the bandwidth (1.99 MHz at slow), and the branch on ``vref_pa`` slowed start-up to 50.5 us at slow.
 Its 75 nA tail gives an output transconductance of about 0.1 uS, and the loop gain Gm R_F a / (s C_int R_s), with the two followers' gain a below 1, crosses over near 10 kHz.
 R_F / R_s is a ratio of rhigh, so the crossover moves only with Gm (temperature through UT), the followers' gain and the MIM capacitor.
 In weak inversion an output mirror's threshold mismatch refers to the input one to one, so the output devices (16 and 40 um2) are as large as matching asks and the pair is 64 um2.
@@ -163,7 +164,7 @@ Budgets of the canceller, by hand:
 * Recovery from a step of 0 to 1 uA: 20 us frozen until ``release``, then ``vint`` must move about 0.4 V at 15 mV/us, and the last 17 nA below the falling threshold settle with the 1x loop's time constant, about 60 us in all against 200 us.
 * 100 Hz flicker: the loop gain at 100 Hz is about 100, 40 dB against 30 dB.
 * Noise with 1 uA of light: the light's shot noise 0.80 nA, R_s 0.41 nA, and the TIA's voltage noise on a low-frequency noise gain of 1 + R_F / R_s = 5.5, about 1.2 nA rms with the 0.53 nA of the chain, against 3 nA.
-* Offset: with ``amb_en`` high the servo nulls ``tia_out`` against ``vref_pa`` to within the OTA's offset, which replaces the TIA's and the reference filters' offsets.
+* Offset: with ``amb_en`` high the servo nulls the post-amplifier's outputs to within the OTA's offset, which replaces the TIA's, the reference filters' and the post-amplifier's offsets.
 * Supply current: 0.5 uA into the local PMOS diode, 1.5 uA in the source, 0.1 uA in the OTA and about 0.1 uA in the NMOS follower, 2.2 uA in darkness against 3 uA. It flows with ``amb_en`` low too, for the preset loop.
 
 The release timer is logic beside the correlator under one top, ``wakectl``.
@@ -267,7 +268,7 @@ The canceller has own rows at tt, slow and fast:
 * rejection of 100 Hz flicker at least 30 dB, the closed servo's transfer at 100 Hz against that with ``amb_en`` low, under 1 uA of light;
 * recovery at tt after 1 uA of light steps on in 1 us, with the photodiode's forward junction and ``wakectl``: ``out`` back low and staying low within 200 us;
 * supply current with ``amb_en`` high in darkness at most 50.0 uA at tt, 3 uA above the 47.0 uA that the receiver drew before the canceller;
-* the servo's null (``tia_out`` less ``vref_pa``) within 8 mV at mean plus and minus 3 sigma of 30 samples, 13 nA at the fast corner's R_F, the room that the falling threshold leaves above 4 nA there;
+* the servo's null (the post-amplifier's output difference) within 20 mV at mean plus and minus 3 sigma of 30 samples, about 8 mV at ``tia_out`` and 13 nA at the fast corner's R_F, the room that the falling threshold leaves above 4 nA there;
 * the canceller's own devices' headroom with it cancelling 1 uA, at both ends of the temperature and supply ranges.
 
 The CPU time of each new bench is in the Design review document, under CPU time.

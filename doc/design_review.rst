@@ -352,7 +352,7 @@ Figures are from ``signoff sim`` runs of the project's benches on the extracted 
      - With ``amb_en`` high the threshold takes the OTA's whole offset, mirrors included, and no mismatch row covers it.
      - medium
      - Every OTA device has four times the area of the first cut (pair 64 um2, output mirrors 16 and 40 um2).
-     - servo_null_mismatch: ``tia_out`` less ``vref_pa`` within 8 mV at mean plus and minus 3 sigma of 30 samples at tt, slow and fast.
+     - servo_null_mismatch: the post-amplifier's output difference within 20 mV (about 8 mV at ``tia_out``) at mean plus and minus 3 sigma of 30 samples at tt, slow and fast.
    * - A4
      - With ``amb_en`` high the operating point also has a frozen solution, on which psr and noise would pass with no gain in the TIA.
      - medium

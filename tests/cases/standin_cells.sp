@@ -43,9 +43,10 @@ rlag decision out 5meg
 clag out vss 1p
 .ends comparator
 
-.subckt canceller vdd vss cancel tia_out vref_pa out amb_en release nb pb
-* ideal servo, on only with amb_en high: 1 uS into 1 nF integrates tia_out - vref_pa, and 100 kOhm feeds in
-gint vss vint value={1e-6 * (v(tia_out) - v(vref_pa)) * (v(amb_en) > 0.5 * v(vdd) ? 1 : 0)}
+.subckt canceller vdd vss cancel outp outn vref_pa out amb_en release nb pb
+* ideal servo, on only with amb_en high: 1 uS into 1 nF integrates outp - outn over the post-amplifier's
+* gain of 2.5, and 100 kOhm feeds in
+gint vss vint value={1e-6 * (v(outp) - v(outn)) / 2.5 * (v(amb_en) > 0.5 * v(vdd) ? 1 : 0)}
 cint vint vss 1n
 rleak vint vss 1g
 bfeed cancel vss i={-(v(vint) + 0.5 - v(cancel)) / 100k * (v(amb_en) > 0.5 * v(vdd) ? 1 : 0)}

@@ -18,7 +18,7 @@ The TIA and post-amplifier form the cell `core`, which `layout/core.py` draws fr
  (2 pF)         ^             |    ^ vref_pa                                            |
                 +-- R_F||C_F -+ fb                                                      v
                  ^                                                                      v
-                 +---- canceller <-- tia_out, out, amb_en, release            comparator <-- trim[4:0]
+                 +---- canceller <-- pa_p, pa_n, out, amb_en, release            comparator <-- trim[4:0]
                                                                                         |
                             code[15:0], clk 4 MHz, rst_n --> wakectl <----------------- out
                                                      (correlator, release timer) --> wake, release
