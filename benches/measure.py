@@ -111,10 +111,10 @@ def link(columns):
     last_edge = FIRST_BIT + (max(bit for bit, level in enumerate(SEQUENCE) if level) + 1) * BIT
     level = [a - b for a, b in zip(out, half)]
     edges = crossings(time, level, 0.0, last_edge, end + DARK)
+    # An output that never falls in the dark has no count of toggles, so that
+    # figure is left out and its row reads as not measured.
     expected = 1 if sample(time, level, last_edge) > 0 else 0
-    if len(edges) < expected:
-        raise MeasureError("the comparator never fell after the last light edge")
-    toggles = len(edges) - expected
+    toggles = len(edges) - expected if len(edges) >= expected else None
     return {"bit_errors": errors, "wake_us": wake_us, "dark_toggles": toggles}
 
 

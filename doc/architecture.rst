@@ -293,4 +293,4 @@ Seven faults are planted, each a patch in ``tests/faults/``:
 * One missing via in the core, which fails LVS in ``signoff/core.toml``.
 * The correlator's history fed from the first synchroniser flop, which fails the logic testbench.
 * The release timer's count left standing over a dark sample, which fails the logic testbench.
-* The canceller's freeze switches gated the wrong way round, so the servo learns the code's ones as ambient light, which fails the link with ``amb_en`` high.
+* R_s drawn ten times too long, a slip of the decimal point, so the canceller supplies only about 0.2 uA and the TIA saturates under 1 uA of steady light, which fails the link with ``amb_en`` high under that light (12 bit errors at slow in a patched copy).

@@ -337,5 +337,10 @@ A link without wake voided its whole run
 ----------------------------------------
 
 ``measure.py`` used to exit non-zero when the wake never rose, which voided every figure of that run, the bit errors included.
-The canceller's planted fault then showed as a run that gave no value, which the sign-off does not count as a catch, although the link missed 12 bits (scratch copy with the patch at tt).
+A canceller fault then showed as a run that gave no value, which the sign-off does not count as a catch, although the link missed 12 bits (scratch copies with the patch at tt and slow).
 It now prints the figures it measured and names the missing event on stderr, so that row reads as not measured and fails on its own, and the others are judged.
+The same holds for an output that never falls in the dark after the code, which leaves out the count of dark toggles.
+
+The first planted canceller fault gated the freeze switches the wrong way round.
+It was caught (12 bit errors at tt, with and without steady light, in a patched copy), but its output toggled so often that each link run took about ten minutes, against about 1.5 for a clean one.
+The planted fault is now R_s drawn ten times too long, which is caught by the link under 1 uA at the cost of a clean run.

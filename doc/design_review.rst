@@ -309,7 +309,7 @@ The trim and the canceller are built, and standby is not.
      - A resistor-fed canceller of 0.45 MOhm cannot supply 1 uA at slow.
      - high
      - R_s at most 0.36 MOhm at slow.
-     - R_s is 0.2 MOhm at tt. amb_link_bit_errors, amb_link_wake and amb_link_dark_toggles with 1 uA at slow: met, and the headroom bench's run cancelling 1 uA leaves the canceller's 1.5 uA source 47 mV of margin at slow.
+     - R_s is 0.2 MOhm at tt. amb_light_bit_errors, amb_link_wake and amb_link_dark_toggles with 1 uA at slow: met, and the headroom bench's run cancelling 1 uA leaves the canceller's 1.5 uA source 47 mV of margin at slow.
    * - M4
      - Recovery from a 1 uA light step is slew-limited to about 250 us.
      - medium
@@ -377,7 +377,7 @@ Figures are from ``signoff sim`` runs of the project's benches on the extracted 
      - Dumping the tail to freeze lets the output mirror's node sag, and every unfreeze adds cancel current of one sign.
      - low
      - The OTA runs at one current, and switches in its output devices freeze and release it (see the design notes).
-     - amb_link rows with 1 uA at tt, slow and fast: no bit error.
+     - amb_light_bit_errors at tt, slow and fast: no bit error.
    * - A9
      - ``release`` and ``out`` move the tail whatever ``amb_en`` is, so a release with ``amb_en`` low would wind the integrator up.
      - low

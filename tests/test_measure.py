@@ -87,12 +87,13 @@ def test_link_counts_a_glitch_just_after_the_last_light_edge():
     assert measure.link(record)["dark_toggles"] == 2
 
 
-def test_link_missing_final_fall_fails():
+def test_link_missing_final_fall_has_no_toggle_count():
     end = measure.FIRST_BIT + len(measure.SEQUENCE) * measure.BIT
     record = link_record()
     record["out"] = [VDD if moment >= end - 0.5e-6 else value for moment, value in zip(record["time"], record["out"])]
-    with pytest.raises(measure.MeasureError, match="never fell"):
-        measure.link(record)
+    figures = measure.link(record)
+    assert figures["dark_toggles"] is None
+    assert figures["bit_errors"] == 0
 
 
 def test_link_without_wake_has_no_figure():
