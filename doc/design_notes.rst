@@ -344,3 +344,12 @@ The same holds for an output that never falls in the dark after the code, which 
 The first planted canceller fault gated the freeze switches the wrong way round.
 It was caught (12 bit errors at tt, with and without steady light, in a patched copy), but its output toggled so often that each link run took about ten minutes, against about 1.5 for a clean one.
 The planted fault is now R_s drawn ten times too long, which is caught by the link under 1 uA at the cost of a clean run.
+
+The receiver is blind after steady light goes off
+-------------------------------------------------
+
+When 1 uA of steady light goes off, the servo over-cancels, ``tia_out`` sits below Vref and ``out`` stays low, so ``release`` never comes and the 1x loop slews back alone.
+In scratch copies of the recovery bench with the light stepping off at 5 us and a 50 nA, 1 us pulse every 20 us, the first pulse that trips ``out`` is at 175 us at tt, and none does within 235 us at slow.
+A detector was tried that compared a tenth of the OTA's left branch with a fortieth of its right one and switched in the release fingers while the left branch starved (about 50 nA of over-cancel).
+It gave the servo a second DC solution, and the servo bench's operating point under 1 uA landed with the post-amplifier's outputs 486 mV apart at tt and failed at slow, so it was taken out.
+This is still open.

@@ -346,8 +346,8 @@ Figures are from ``signoff sim`` runs of the project's benches on the extracted 
    * - A2
      - When 1 uA of light goes off, the servo over-cancels, ``tia_out`` sits low, ``out`` stays low and ``release`` never comes, so the receiver is blind for 0.22 to 0.37 ms.
      - medium
-     - None yet. ``release`` follows only a step up in light. A low-side detector or a faster 1x slew would be needed.
-     - Not a row. A scratch run of the recovery bench with the light stepping off is recorded in the design notes.
+     - None yet. ``release`` follows only a step up in light. A detector of the OTA's starved branch was tried and gave the servo a second DC solution (design notes).
+     - Open, not a row. Scratch runs of the recovery bench with the light stepping off: the first 50 nA pulse that trips ``out`` is at 175 us at tt, none within 235 us at slow. The datasheet states it.
    * - A3
      - With ``amb_en`` high the threshold takes the OTA's whole offset, mirrors included, and no mismatch row covers it.
      - medium
