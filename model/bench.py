@@ -1,5 +1,6 @@
 """Model bench: block runs at the signoff corner and at 70 C, the model's parameters, its figures and curves."""
 
+import dataclasses
 import os
 import sys
 from pathlib import Path
@@ -21,7 +22,18 @@ PEAKS_NA = np.arange(16, 41, 1.0)
 CHUNK_BITS = 2**17 - receiver.LEAD_BITS
 DARK_CHUNKS = 8
 BACKGROUND_SHARES = [0, 0.5, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1.0]
-SEEDS = {"bits": 1, "noise": 2, "dark": 3}
+SEEDS = {"bits": 1, "noise": 2, "dark": 3, "ambient_bits": 4, "ambient_noise": 5, "flicker": 6}
+
+# ambient light under the servo: the code's error rate under steady light, and
+# false wakes under flickering light, hot
+AMBIENT = 1e-6
+AMBIENT_PEAKS_NA = np.arange(16, 121, 4.0)
+AMBIENT_FINE_NA = 1.0
+FLICKER_DEPTH = 0.2
+FLICKER_HZ = 100
+FLICKER_BACKGROUNDS = [0.25e-6, 0.5e-6, 0.75e-6, AMBIENT]
+FLICKER_CHUNKS = 8
+FLICKER_CURVE_CHUNKS = 1
 
 # time grid of the fits to the transistors' steps
 FIT_STEP = 5e-9
@@ -220,6 +232,132 @@ def thresholds(run, chain):
     return rise, fall, np.interp(rise, current, slope), slope[0]
 
 
+def crossover(frequency, loop):
+    """Frequency at which |loop| first falls through one, interpolated in log frequency."""
+    level = np.log(np.abs(loop))
+    below = np.nonzero((level[1:] <= 0) & (level[:-1] > 0))[0]
+    if below.size == 0:
+        raise ModelError("the servo's loop gain never falls through one")
+    index = below[0]
+    fraction = level[index] / (level[index] - level[index + 1])
+    return np.exp(np.log(frequency[index]) + fraction * np.log(frequency[index + 1] / frequency[index]))
+
+
+def integrator_fit(frequency, loop, slew):
+    """The loop as A / (1 + s A / (2 pi f_u)), so 1 / loop = 1 / A + j f / f_u. A is read from the
+    real part a hundred times below the crossover, where the followers' and the sense filters' poles
+    add nothing to it yet, and f_u from the imaginary part below a quarter of the crossover."""
+    inverse = 1 / loop
+    top = crossover(frequency, loop)
+    low, band = frequency <= top / 100, frequency <= top / 4
+    if np.count_nonzero(low) < 3:
+        raise ModelError("the servo's loop has too few points below a hundredth of its crossover")
+    gain = 1 / np.mean(inverse[low].real)
+    reach = np.sum(frequency[band] ** 2) / np.sum(frequency[band] * inverse[band].imag)
+    if not gain > 1 or not reach > 0:
+        raise ModelError(f"the servo's loop gives a DC gain of {gain:.3g} and a crossover of {reach:.3g} Hz")
+    return receiver.Integrator(gain=gain, crossover=reach, slew=slew)
+
+
+def slope(time, values, window_us):
+    inside = (time >= window_us[0] * 1e-6) & (time <= window_us[1] * 1e-6)
+    if np.count_nonzero(inside) < 10:
+        raise ModelError(f"the slew record has too few points from {window_us[0]} to {window_us[1]} us")
+    return np.polyfit(time[inside], values[inside], 1)[0]
+
+
+def sensing_fit(frequency, transfer):
+    """The servo's input from tia_out to the OTA's current, j f v(vint) / v(tia_out), as
+    K (j f / (j f + f_leak)) doublet(share, tau) / (1 + j f / f_pole), fitted in log magnitude and
+    phase from 10 Hz to 300 kHz, above which the OTA's feedthrough takes over. The leak is the OTA's
+    output conductance, which the integrator's DC gain already holds. Returns the share, tau and
+    f_pole, and the rms error in dB."""
+    band = frequency <= 300e3
+    frequency, measured = frequency[band], 1j * frequency[band] * transfer[band]
+    reference = np.abs(measured[np.argmin(np.abs(frequency - 1e3))])
+    scale = np.array([reference, 10, 1, 1e-6, 1e5])
+
+    def shape(point):
+        gain, leak, share, tau, pole = point * scale
+        return (gain * 1j * frequency / (1j * frequency + leak) * receiver.doublet(frequency, share, tau)
+                * receiver.one_pole(frequency, 1, pole))
+
+    def cost(scaled):
+        point = scaled * scale
+        if np.any(point <= 0) or point[2] >= 1:
+            return np.inf
+        return np.mean(np.abs(np.log(shape(scaled) / measured)) ** 2)
+
+    best, error = receiver.minimize(cost, [1, 4, 0.5, 5, 3], [0.2, 2, 0.2, 3, 2], 1500)
+    if not np.isfinite(error):
+        raise ModelError("the servo's input fit found no point")
+    gain, leak, share, tau, pole = best * scale
+    return (share, tau, pole), 20 / np.log(10) * np.sqrt(error)
+
+
+def freeze_injection(time, cancel, integrator):
+    """Step of the cancel current that each freeze leaves, from the freeze cycles at the start of the
+    transient. Each cycle steps the current by q and then lets the servo settle back for half a
+    period, so after N cycles it stands q (d + d^2 + ... + d^N) off, d = exp(-rate T / 2)."""
+    start = sims.FREEZE_START_US * 1e-6
+    stop = start + sims.FREEZE_CYCLES * sims.FREEZE_PERIOD_US * 1e-6
+    if time[0] > start - 0.1e-6 or time[-1] < stop:
+        raise ModelError("the servo's transient does not cover its freeze cycles")
+    offset = np.interp(stop, time, cancel) - np.interp(start - 0.1e-6, time, cancel)
+    decay = np.exp(-integrator.rate() * sims.FREEZE_PERIOD_US * 0.5e-6)
+    return offset / sum(decay ** cycle for cycle in range(1, sims.FREEZE_CYCLES + 1))
+
+
+def servo_model(servo, tia):
+    """The servo from its runs and the TIA's fit (natural frequency and Q), and the figures it
+    prints. The measured cancel current is all that reaches in from R_s, so at DC it holds the share
+    of the light that R_s takes itself, and the model's dark point, slews and freeze step are that
+    current over the share. The loop gain is divided by the servo's input before the integrator's
+    fit."""
+    ratio = servo["z_held"] / servo["z_disabled"]
+    share = ratio[0].real
+    sensing, sensing_error = sensing_fit(*servo["integrator"])
+    time, cancel, vint = servo["slew_time"], servo["slew_cancel"] / share, servo["slew_vint"]
+    windows = (sims.SLEW_WINDOW_US, sims.RELEASE_WINDOW_US)
+    slews = [-slope(time, cancel, window) for window in windows]
+    if min(slews) <= 0:
+        raise ModelError("the cancel current does not fall on the light step")
+    normal, fast = (integrator_fit(frequency, loop / receiver.servo_input(frequency, tia, sensing), slew)
+                    for (frequency, loop), slew in zip((servo["loop"], servo["release_loop"]), slews))
+    model = receiver.Servo(dark_error=-servo["dark_cancel"] / share, dark_cancel=servo["dark_cancel"] / share,
+                           normal=normal, fast=fast, share=(servo["frequency"], ratio), tia=tuple(tia),
+                           sensing=sensing, injection=freeze_injection(time, cancel, normal))
+    figures = {
+        "servo_fc_khz": crossover(*servo["loop"]) / 1e3,
+        "servo_release_fc_khz": crossover(*servo["release_loop"]) / 1e3,
+        "servo_gain_db": 20 * np.log10(normal.gain),
+        "servo_model_fc_khz": normal.crossover / 1e3,
+        "servo_release_model_fc_khz": fast.crossover / 1e3,
+        "servo_doublet_pct": 100 * sensing[0],
+        "servo_doublet_us": sensing[1] * 1e6,
+        "servo_input_pole_khz": sensing[2] / 1e3,
+        "servo_input_fit_db": sensing_error,
+        "servo_dark_error_na": model.dark_error * 1e9,
+        "servo_lit_error_na": (sims.SERVO_AMBIENT - servo["lit_cancel"]) / share * 1e9,
+        "model_servo_lit_error_na": (sims.SERVO_AMBIENT - model.settled(sims.SERVO_AMBIENT)) * 1e9,
+        "servo_freeze_step_na": model.injection * 1e9,
+        "servo_slew_na_per_us": normal.slew * 1e3,
+        "servo_release_slew_na_per_us": fast.slew * 1e3,
+        "servo_vint_slew_mv_per_us": -slope(time, vint, windows[0]) * 1e-3,
+        "servo_release_vint_slew_mv_per_us": -slope(time, vint, windows[1]) * 1e-3,
+        "rs_mohm": servo["r_s"] / 1e6,
+        "amb_share_pct": 100 * share,
+    }
+    return model, figures
+
+
+def lit_noise(noise, servo, ambient):
+    """The noise model with amb_en high under ambient (A): R_s at the gate, the canceller's devices
+    and the light's shot noise."""
+    canceller = (servo["noise_frequency"], servo["canceller_density"])
+    return dataclasses.replace(noise, r_s=servo["r_s"], canceller=canceller, ambient=ambient)
+
+
 def sensitivity(peaks, rates, floor):
     """Peak light at which the bit error rate first falls to TARGET_BER, interpolated in log rate.
 
@@ -244,16 +382,21 @@ def wait_all(processes):
 
 
 def block_runs(header, netlist, folder, temperatures, vdd, corner):
-    """The model's block runs and light steps, one folder and one ngspice each, side by side.
-    The trim ramps run at the corner's own temperature only."""
+    """The model's block runs and light steps, one folder and one ngspice each, side by side, then
+    the servo runs, so that no more run at once than before the servo. The trim ramps run at the
+    corner's own temperature only."""
     blocks = {value: folder / f"blocks_{value:g}c" for value in temperatures}
     steps = {value: folder / f"steps_{value:g}c" for value in temperatures}
+    servos = {value: folder / f"servo_{value:g}c" for value in temperatures}
     for value in temperatures:
         sims.prepare(blocks[value], header.read_text(), netlist, value)
         sims.prepare_steps(steps[value], header.read_text(), netlist, value, vdd, value == corner)
+        sims.prepare_servo(servos[value], header.read_text(), netlist, value, vdd)
     wait_all({place: sims.start(place) for place in list(blocks.values()) + list(steps.values())})
+    wait_all({place: sims.start(place) for place in servos.values()})
     return ({value: sims.read_run(place) for value, place in blocks.items()},
-            {value: sims.read_steps(place, value == corner) for value, place in steps.items()})
+            {value: sims.read_steps(place, value == corner) for value, place in steps.items()},
+            {value: sims.read_servo(place) for value, place in servos.items()})
 
 
 def decode_errors(chain, peak):
@@ -296,18 +439,46 @@ def trim_step(ramps):
     return rises, rises[1] - rises[0]
 
 
+def refined(curve, errors_at, step, fine, bits):
+    """The curve with steps of fine added below its first point under TARGET_BER, as arrays."""
+    peaks = sorted(curve)
+    passing = [peak for peak in peaks if curve[peak] <= TARGET_BER * bits]
+    if not passing or passing[0] == peaks[0]:
+        raise ModelError(f"the bit error rate does not cross {TARGET_BER:g} between {peaks[0]:g} and {peaks[-1]:g} nA")
+    for peak in np.round(np.arange(passing[0] - step + fine, passing[0] - fine / 2, fine), 2):
+        curve[peak] = errors_at(peak)
+    peaks = np.array(sorted(curve))
+    return peaks, np.array([curve[peak] for peak in peaks])
+
+
 def ber_curve(chain):
     """Bit errors against peak light: 1 nA steps, then 0.1 nA steps below the first point under TARGET_BER."""
     bits = np.random.default_rng(SEEDS["bits"]).integers(0, 2, CHUNK_BITS).astype(bool)
     rng = np.random.default_rng(SEEDS["noise"])
-    curve = {peak: receiver.bit_errors(chain, peak * 1e-9, bits, rng, CHUNK_BITS) for peak in PEAKS_NA}
-    passing = [peak for peak in PEAKS_NA if curve[peak] <= TARGET_BER * bits.size]
-    if not passing or passing[0] == PEAKS_NA[0]:
-        raise ModelError(f"the bit error rate does not cross {TARGET_BER:g} between {PEAKS_NA[0]:g} and {PEAKS_NA[-1]:g} nA")
-    for peak in np.round(np.arange(passing[0] - 0.9, passing[0] - 0.05, 0.1), 2):
-        curve[peak] = receiver.bit_errors(chain, peak * 1e-9, bits, rng, CHUNK_BITS)
-    peaks = np.array(sorted(curve))
-    errors = np.array([curve[peak] for peak in peaks])
+
+    def errors_at(peak):
+        return receiver.bit_errors(chain, peak * 1e-9, bits, rng, CHUNK_BITS)
+
+    peaks, errors = refined({peak: errors_at(peak) for peak in PEAKS_NA}, errors_at, 1.0, 0.1, bits.size)
+    return peaks, errors, bits.size
+
+
+def ambient_ber_curve(chain, servo):
+    """Bit errors against peak light under AMBIENT with the servo: coarse steps up to the first
+    point under TARGET_BER, then finer steps below it."""
+    bits = np.random.default_rng(SEEDS["ambient_bits"]).integers(0, 2, CHUNK_BITS).astype(bool)
+    rng = np.random.default_rng(SEEDS["ambient_noise"])
+
+    def errors_at(peak):
+        return receiver.bit_errors(chain, peak * 1e-9, bits, rng, CHUNK_BITS, servo, AMBIENT)
+
+    curve = {}
+    for peak in AMBIENT_PEAKS_NA:
+        curve[peak] = errors_at(peak)
+        if curve[peak] <= TARGET_BER * bits.size:
+            break
+    step = AMBIENT_PEAKS_NA[1] - AMBIENT_PEAKS_NA[0]
+    peaks, errors = refined(curve, errors_at, step, AMBIENT_FINE_NA, bits.size)
     return peaks, errors, bits.size
 
 
@@ -323,7 +494,7 @@ def main():
 
     started = {}
     try:
-        runs, step_runs = block_runs(header, netlist, folder, sorted({temperature, HOT}), vdd, temperature)
+        runs, step_runs, servo_runs = block_runs(header, netlist, folder, sorted({temperature, HOT}), vdd, temperature)
         run, steps = runs[temperature], step_runs[temperature]
         noise, r_gate = noise_model(run, temperature + receiver.KELVIN)
 
@@ -414,12 +585,45 @@ def main():
         seconds = dark_bits / receiver.BIT_RATE
         dark = []
         for share in BACKGROUND_SHARES:
-            toggles, wakes = receiver.dark_record(hot_chain, share * hot_rise, dark_bits, rng, CODE, CHUNK_BITS)
+            toggles, wakes = receiver.idle_record(hot_chain, share * hot_rise, dark_bits, rng, CODE, CHUNK_BITS)
             dark.append((share * hot_rise * 1e9, dark_bits, seconds, toggles, wakes, wakes / seconds))
         write_csv(folder / "false_wake.csv", "background_na,bits,seconds,toggles,wakes,wakes_per_s", dark)
         print(f"hot_rise_na = {hot_rise * 1e9:.6g}")
         print(f"hot_dark_toggles = {dark[0][3]}")
         print(f"hot_false_wakes = {sum(row[4] for row in dark)}")
+
+        # the servo from its runs, its noise under light, and the code under AMBIENT
+        servo, figures = servo_model(servo_runs[temperature], noise.tia[1:])
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        lit = lit_noise(noise, servo_runs[temperature], 0.0)
+        model_lit = receiver.band_rms(grid, lit.density(grid), *NOISE_BAND)
+        spice_lit = servo_runs[temperature]["inoise_total"]
+        print(f"amb_model_inoise_na = {model_lit * 1e9:.6g}")
+        print(f"amb_spice_inoise_na = {spice_lit * 1e9:.6g}")
+        print(f"amb_noise_error_pct = {100 * abs(model_lit - spice_lit) / spice_lit:.6g}")
+        ambient_chain = dataclasses.replace(chain, noise=lit_noise(noise, servo_runs[temperature], AMBIENT))
+        peaks, errors, bits = ambient_ber_curve(ambient_chain, servo)
+        write_csv(folder / "ber_ambient.csv", "peak_na,ambient_na,bits,errors,ber",
+                  [(peak, AMBIENT * 1e9, bits, count, count / bits) for peak, count in zip(peaks, errors)])
+        print(f"amb_sens_na = {sensitivity(peaks, errors / bits, 1 / bits):.6g}")
+
+        # false wakes under flickering light, hot
+        hot_servo = servo_model(servo_runs[HOT], hot_noise.tia[1:])[0]
+        rng = np.random.default_rng(SEEDS["flicker"])
+        flicker = []
+        for background in FLICKER_BACKGROUNDS:
+            chunks = FLICKER_CHUNKS if background == AMBIENT else FLICKER_CURVE_CHUNKS
+            lit_chain = dataclasses.replace(hot_chain, noise=lit_noise(hot_noise, servo_runs[HOT], background))
+            toggles, wakes = receiver.idle_record(lit_chain, background, chunks * CHUNK_BITS, rng, CODE, CHUNK_BITS,
+                                                  hot_servo, FLICKER_DEPTH, FLICKER_HZ)
+            seconds = chunks * CHUNK_BITS / receiver.BIT_RATE
+            flicker.append((background * 1e9, 100 * FLICKER_DEPTH, FLICKER_HZ, chunks * CHUNK_BITS, seconds,
+                            toggles, wakes, wakes / seconds))
+        write_csv(folder / "flicker_false_wake.csv",
+                  "background_na,depth_pct,flicker_hz,bits,seconds,toggles,wakes,wakes_per_s", flicker)
+        print(f"flicker_toggles = {flicker[-1][5]}")
+        print(f"flicker_false_wakes = {flicker[-1][6]}")
 
         # the transistor links, started before the long records
         wait_all(links)

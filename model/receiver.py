@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
 KELVIN = 273.15
 
 
@@ -153,9 +154,12 @@ class NoiseModel:
     upstream_frequency: np.ndarray
     upstream_density: np.ndarray
     tia: tuple
+    r_s: float = np.inf
+    canceller: tuple = None
+    ambient: float = 0.0
 
     def gate(self, frequency):
-        return 1 / self.r_f + 2j * np.pi * frequency * self.c_in
+        return 1 / self.r_f + 1 / self.r_s + 2j * np.pi * frequency * self.c_in
 
     def terms(self, frequency):
         gate = self.gate(frequency)
@@ -166,7 +170,7 @@ class NoiseModel:
         filter_pa = one_pole(frequency, 1, self.corner_pa)
         thermal = 4 * BOLTZMANN * self.kelvin
         upstream = np.exp(np.interp(np.log(frequency), np.log(self.upstream_frequency), np.log(self.upstream_density)))
-        return {
+        terms = {
             "R_F": np.full_like(frequency, thermal / self.r_f),
             "TIA pair": gate2 * self.pair.density(frequency) / gm2,
             "folding sources": gate2 * self.sources.density(frequency) / gm2,
@@ -176,6 +180,11 @@ class NoiseModel:
             "bias reference": upstream * np.abs(filter_tia * gate - filter_pa / tia) ** 2,
             "post-amplifier": self.postamp.density(frequency) / self.postamp.gm ** 2 / np.abs(tia) ** 2,
         }
+        if self.canceller is not None:
+            terms["canceller"] = np.exp(np.interp(np.log(frequency), np.log(self.canceller[0]), np.log(self.canceller[1])))
+        if self.ambient > 0:
+            terms["light shot noise"] = np.full_like(frequency, 2 * CHARGE * self.ambient)
+        return terms
 
     def density(self, frequency):
         return sum(self.terms(frequency).values())
@@ -252,6 +261,15 @@ class Comparator:
         """Output for a record whose start is settled (the filters run by the FFT and wrap around)."""
         return latch(*self.detectors(volts, rate), state)
 
+    def recursion(self, rate):
+        """The detectors as one-pole recursions at rate: the share of the distance to its input that
+        each filter covers in a sample, and the delay as whole samples and a fraction. A recursion
+        holds each sample for a period, which leads the FFT's filters by half a sample, so that half
+        is added to the delay."""
+        delay = self.delay * rate + 0.5
+        return (1 - np.exp(-1 / (self.tau_rise * rate)), 1 - np.exp(-1 / (self.tau_fall * rate)),
+                int(np.floor(delay)), delay - np.floor(delay))
+
 
 # correlator
 
@@ -305,20 +323,24 @@ CLOCK_SAMPLES = 10
 LEAD_BITS = 64
 
 
+def comparator_output(chain, current, rate, start, lead, state):
+    """Comparator output for the current through the chain's linear part, the first lead samples dropped."""
+    time = (start - lead + np.arange(current.size)) / rate
+    # square ripple through 5 Ohm: its 10 MHz fundamental, 4/pi of the half swing, times the supply gain
+    volts = chain.volts(current) + chain.ripple * np.sin(2 * np.pi * 10e6 * time)
+    setting, clearing = chain.comparator.detectors(volts, rate)
+    return latch(setting[lead:], clearing[lead:], state)
+
+
 def comparator_record(chain, light, rng, start=0, state=False, samples_per_bit=SAMPLES_PER_BIT):
     """Comparator output for one stretch of light (A at samples_per_bit per bit) with noise and ripple.
 
     The first LEAD_BITS of light only fill the filters and are dropped from the output. Without rng
     the record is noise-free."""
     rate = samples_per_bit * BIT_RATE
-    count = light.size
-    current = light if rng is None else light + shaped_noise(rng, count, rate, chain.noise.density)
-    lead = LEAD_BITS * samples_per_bit
-    time = (start - lead + np.arange(count)) / rate
-    # square ripple through 5 Ohm: its 10 MHz fundamental, 4/pi of the half swing, times the supply gain
-    volts = chain.volts(filtered(current, rate, chain.shape)) + chain.ripple * np.sin(2 * np.pi * 10e6 * time)
-    setting, clearing = chain.comparator.detectors(volts, rate)
-    return latch(setting[lead:], clearing[lead:], state)
+    current = light if rng is None else light + shaped_noise(rng, light.size, rate, chain.noise.density)
+    through = filtered(current, rate, chain.shape)
+    return comparator_output(chain, through, rate, start, LEAD_BITS * samples_per_bit, state)
 
 
 def light_waveform(bits, peak, background=0.0, samples_per_bit=SAMPLES_PER_BIT, edge=20e-9):
@@ -334,15 +356,19 @@ def light_waveform(bits, peak, background=0.0, samples_per_bit=SAMPLES_PER_BIT, 
     return background + peak * (before + (after - before) * share)
 
 
-def bit_errors(chain, peak, bits, rng, chunk=100_000):
-    """Errors of the best of the four clock phases in a bit, over a random bit sequence."""
+def bit_errors(chain, peak, bits, rng, chunk=100_000, servo=None, background=0.0):
+    """Errors of the best of the four clock phases in a bit, over a random bit sequence on steady
+    light of background (A), under the servo if one is given."""
     errors = np.zeros(SAMPLES_PER_BIT // CLOCK_SAMPLES, dtype=int)
-    state = False
+    state = False if servo is None else ServoState(servo.settled(background))
     previous = np.zeros(LEAD_BITS, dtype=bool)
     for first in range(0, bits.size, chunk):
         block = bits[first:first + chunk]
-        light = light_waveform(np.concatenate([previous, block]), peak)
-        output, state = comparator_record(chain, light, rng, first * SAMPLES_PER_BIT, state)
+        light = light_waveform(np.concatenate([previous, block]), peak, background)
+        if servo is None:
+            output, state = comparator_record(chain, light, rng, first * SAMPLES_PER_BIT, state)
+        else:
+            output, state = cancelled_record(chain, servo, light, rng, first * SAMPLES_PER_BIT, state)
         decided = output.reshape(block.size, SAMPLES_PER_BIT)[:, CLOCK_SAMPLES // 2::CLOCK_SAMPLES]
         errors += np.count_nonzero(decided != block[:, None], axis=0)
         previous = block[-LEAD_BITS:]
@@ -362,17 +388,199 @@ def link_record(chain, sequence, peak, dark_bits, samples_per_bit):
     return time, output, light[lead:]
 
 
-def dark_record(chain, background, bits, rng, code, chunk=100_000):
-    """Comparator toggles and correlator wakes over a steady light of background (A) lasting bits bit times."""
-    state = False
+def idle_record(chain, background, bits, rng, code, chunk=100_000, servo=None, depth=0.0, flicker=100.0):
+    """Comparator toggles and correlator wakes over light of background (A) without a code, lasting
+    bits bit times. The light flickers as a sine at flicker (Hz) with depth, its peak to peak over
+    the mean, and the servo runs if one is given."""
+    rate = SAMPLES_PER_BIT * BIT_RATE
+    state = False if servo is None else ServoState(servo.settled(background))
     samples = []
     toggles = 0
     last = False
     for first in range(0, bits, chunk):
         size = min(chunk, bits - first)
-        light = np.full((size + LEAD_BITS) * SAMPLES_PER_BIT, background)
-        output, state = comparator_record(chain, light, rng, first * SAMPLES_PER_BIT, state)
+        time = ((first - LEAD_BITS) * SAMPLES_PER_BIT + np.arange((size + LEAD_BITS) * SAMPLES_PER_BIT)) / rate
+        light = background * (1 + 0.5 * depth * np.sin(2 * np.pi * flicker * time))
+        if servo is None:
+            output, state = comparator_record(chain, light, rng, first * SAMPLES_PER_BIT, state)
+            high = state
+        else:
+            output, state = cancelled_record(chain, servo, light, rng, first * SAMPLES_PER_BIT, state)
+            high = state.high
         toggles += int(np.count_nonzero(output[1:] != output[:-1]) + (output[0] != last))
-        last = state
+        last = high
         samples.append(output[CLOCK_SAMPLES // 2::CLOCK_SAMPLES])
     return toggles, wake_events(np.concatenate(samples), code)
+
+
+# ambient-light servo
+
+RELEASE_RUN = 80
+SYNC_FLOPS = 2
+
+
+def release_timer(count, sample):
+    """One clock of the logic's release timer: the count of high synchronised samples in a row,
+    which stops at RELEASE_RUN. Release is set while the count stands there."""
+    return np.where(sample, np.minimum(count + 1, RELEASE_RUN), 0)
+
+
+def servo_input(frequency, tia, sensing):
+    """The servo's view of the light: the TIA's two poles, then its own doublet and pole."""
+    share, tau, pole = sensing
+    return two_pole(frequency, 1, *tia) * doublet(frequency, share, tau) * one_pole(frequency, 1, pole)
+
+
+@dataclass
+class Integrator:
+    """One speed of the servo's OTA, as its loop gain A / (1 + s A / (2 pi crossover)) and the
+    slew (A/s) of the cancel current."""
+    gain: float
+    crossover: float
+    slew: float
+
+    def target(self, light, servo):
+        """Cancel current at which this speed of the loop stands still under light (A)."""
+        return (self.gain * (light - servo.dark_error) + servo.dark_cancel) / (self.gain + 1)
+
+    def rate(self):
+        return 2 * np.pi * self.crossover * (1 + 1 / self.gain)
+
+
+@dataclass
+class Servo:
+    """The ambient-light canceller as the input sees it. The chain receives the light x less the
+    cancel current I, and I follows
+
+        dI/dt = clip(2 pi f_u ((x - I - e_dark) - (I - I_dark) / A), -S, S)
+
+    which settles at I_dark in darkness. The servo sees x through the TIA (tia: natural frequency
+    and Q) and through its own input, where the sense filter and the slow half of the OTA's output
+    mirrors make a doublet and a pole (sensing: share, time constant, pole in Hz). While the
+    comparator output is high the OTA's output is cut and I holds, and each freeze steps I by
+    injection (A), the charge that the freeze switches leave on the integrator. Release runs the
+    fast OTA whatever the output. share is the chain's transfer with R_s on its input over that
+    with amb_en low, as (frequency, ratio)."""
+    dark_error: float
+    dark_cancel: float
+    normal: Integrator
+    fast: Integrator
+    share: tuple
+    tia: tuple
+    sensing: tuple
+    injection: float
+
+    def settled(self, light):
+        return self.normal.target(light, self)
+
+    def shape(self, chain):
+        frequency, ratio = self.share
+
+        def response(f):
+            at = np.log(np.maximum(f, frequency[0]))
+            return chain.shape(f) * (np.interp(at, np.log(frequency), ratio.real)
+                                     + 1j * np.interp(at, np.log(frequency), ratio.imag))
+        return response
+
+    def seen(self, frequency):
+        return servo_input(frequency, self.tia, self.sensing)
+
+    def step(self, cancel, light, time, fast):
+        """Cancel current after the OTA has run for time (s) on light (A), at the fast speed where fast is set."""
+        target = np.where(fast, self.fast.target(light, self), self.normal.target(light, self))
+        rate = np.where(fast, self.fast.rate(), self.normal.rate())
+        slew = np.where(fast, self.fast.slew, self.normal.slew) * time
+        return cancel + np.clip((target - cancel) * (1 - np.exp(-rate * time)), -slew, slew)
+
+
+@dataclass
+class ServoState:
+    """What a record under the servo hands on: the cancel current, the comparator's latch, the
+    synchroniser's two flops (newest first) and the release timer's count."""
+    cancel: float
+    high: bool = False
+    synced: tuple = (False, False)
+    count: int = 0
+
+
+PIECE_BITS = 128
+
+
+def cancelled_record(chain, servo, light, rng, start=0, state=None):
+    """Comparator output for one stretch of light (A, at SAMPLES_PER_BIT) under the servo, and the
+    state it ends in.
+
+    The servo freezes on the comparator output sample by sample, so the comparator runs as a
+    recursion here rather than through the FFT. To keep the sample loop short, the record is cut
+    into pieces of PIECE_BITS that run side by side, each after its own LEAD_BITS of the light
+    before it, from the cancel current settled on the darkest light there, as the servo learns on
+    dark bits. The first piece then takes up the state handed on, and the last runs on past the
+    record's end on its last sample. The light through the chain's linear part is still filtered
+    by the FFT, and the cancel current, slow beside the chain, passes at its DC share."""
+    rate = SAMPLES_PER_BIT * BIT_RATE
+    lead = LEAD_BITS * SAMPLES_PER_BIT
+    length = PIECE_BITS * SAMPLES_PER_BIT
+    samples = light.size - lead
+    if samples <= 0 or samples % SAMPLES_PER_BIT:
+        raise ModelError("a record under the servo must hold whole bits after its lead")
+    pieces = -(-samples // length)
+    last = lead + samples - (pieces - 1) * length - 1
+    current = light if rng is None else light + shaped_noise(rng, light.size, rate, chain.noise.density)
+    time = (start - lead + np.arange(light.size)) / rate
+
+    # each piece's window, its lead first
+    window = np.minimum(lead + np.arange(pieces)[:, None] * length + np.arange(-lead, length)[None, :], light.size - 1)
+    drive = filtered(current, rate, servo.shape(chain))[window]
+    ripple = chain.ripple * np.sin(2 * np.pi * 10e6 * time[window])
+    clock_light = filtered(current, rate, servo.seen)[window].reshape(pieces, -1, CLOCK_SAMPLES).mean(axis=2)
+    share = servo.share[1][0].real
+
+    comparator = chain.comparator
+    rise, fall, clip = comparator.rise, comparator.fall, comparator.clip
+    rise_part, fall_part, whole, fraction = comparator.recursion(rate)
+    first = chain.volts(drive[:, 0])
+    setting, clearing = np.clip(first - rise, -clip, clip), np.clip(fall - first, -clip, clip)
+    history = [(setting, clearing)] * (whole + 2)
+    cancel = servo.settled(light[window[:, :lead]].min(axis=1))
+    high = np.zeros(pieces, dtype=bool)
+    synced = np.zeros((SYNC_FLOPS, pieces), dtype=bool)
+    count = np.zeros(pieces, dtype=int)
+    release = np.zeros(pieces, dtype=bool)
+    dark = np.zeros(pieces, dtype=int)
+    output = np.empty((pieces, lead + length), dtype=bool)
+
+    for index in range(lead + length):
+        if index == lead:
+            cancel[0], high[0], synced[:, 0], count[0] = state.cancel, state.high, state.synced, state.count
+            release[0] = count[0] == RELEASE_RUN
+
+        # detectors, delayed, and the latch; each freeze steps the cancel current
+        volts = chain.volts(drive[:, index] - share * cancel) + ripple[:, index]
+        setting = setting + rise_part * (np.clip(volts - rise, -clip, clip) - setting)
+        clearing = clearing + fall_part * (np.clip(fall - volts, -clip, clip) - clearing)
+        history = history[1:] + [(setting, clearing)]
+        (set_old, clear_old), (set_older, clear_older) = history[-1 - whole], history[-2 - whole]
+        set_now = (1 - fraction) * set_old + fraction * set_older > 0
+        clear_now = (1 - fraction) * clear_old + fraction * clear_older > 0
+        rising = set_now & ~high
+        high = set_now | (high & ~clear_now)
+        cancel = cancel + servo.injection * (rising & ~release)
+        output[:, index] = high
+        dark += ~high
+        if index % CLOCK_SAMPLES == CLOCK_SAMPLES // 2:
+            sample = high
+
+        # At each clock the servo moves, the timer counts the oldest flop and the synchroniser
+        # shifts. The OTA runs while the output is low, or all the clock under release.
+        if index % CLOCK_SAMPLES == CLOCK_SAMPLES - 1:
+            running = np.where(release, CLOCK_SAMPLES, dark) / rate
+            cancel = servo.step(cancel, clock_light[:, index // CLOCK_SAMPLES], running, release)
+            count = release_timer(count, synced[-1])
+            release = count == RELEASE_RUN
+            synced = np.vstack([sample, synced[:-1]])
+            dark[:] = 0
+        if index == last:
+            ended = ServoState(float(cancel[-1]), bool(high[-1]), tuple(bool(value) for value in synced[:, -1]),
+                               int(count[-1]))
+
+    return output[:, lead:].reshape(-1)[:samples], ended

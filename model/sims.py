@@ -33,6 +33,22 @@ TRIM_CODES = ["10000", "10001"]
 # the link's sequence on the transistors, without the correlator and the dark tail
 LINK_END_US = 30
 
+# The servo's runs: its loop and noise under steady light, then a transient under
+# that light. Freeze first toggles as a code would toggle it, to read the charge
+# that each freeze leaves on the integrator, and then the light steps down by
+# enough to slew the OTA without driving the TIA out of its range, with release
+# raised halfway through.
+SERVO_AMBIENT = 1e-6
+FREEZE_START_US = 1
+FREEZE_CYCLES = 4
+FREEZE_PERIOD_US = 2
+SLEW_STEP = 0.5e-6
+SLEW_STEP_US = 10
+RELEASE_US = 18
+SLEW_END_US = 24
+SLEW_WINDOW_US = (12, 17.5)
+RELEASE_WINDOW_US = (19, 23.5)
+
 
 class SimulationError(Exception):
     pass
@@ -111,6 +127,18 @@ def series_chain(rhigh, start, stop):
     return chain
 
 
+def canceller_devices(found, chain_circuit):
+    """The canceller's instance in the chain, its MOS and rhigh devices, and R_s, its one rhigh on the cancel port."""
+    instances = [name for name, nets, model in chain_circuit[1] if model == "canceller"]
+    if len(instances) != 1:
+        raise SimulationError(f"expected one canceller in the chain, found {len(instances)}")
+    inside = [device for device in found if device[0].startswith(instances[0] + ".")]
+    output = [name for name, model, *nets in inside if model == "rhigh" and "cancel" in nets[:2]]
+    if len(output) != 1:
+        raise SimulationError(f"expected one rhigh on the cancel port, found {len(output)}")
+    return instances[0], [(name, model) for name, model, *nets in inside], output[0]
+
+
 def header_at(text, temperature):
     """The signoff header with its temperature replaced."""
     if len(re.findall(r"^\.temp\s", text, flags=re.M)) != 1:
@@ -135,7 +163,7 @@ def deck(header, netlist, roles, ends):
         "isignal in 0 dc 0 ac 1",
         f"vramp ramp 0 pwl(0 0 5u 0 {5 + RAMP_US}u {RAMP_NA} {5 + 2 * RAMP_US}u 0)",
         "blight in 0 i=v(ramp)*1e-9",
-        "xdut vdd vdd vdd vdd 0 iref in out tia_out tia_out vdd 0 0 0 0 chain_probe",
+        "xdut vdd vdd vdd vdd 0 iref in out tia_out tia_out vdd 0 0 0 0 vdd in 0 0 out chain_probe",
         "cload out 0 10f",
         ".control",
         "op",
@@ -243,7 +271,7 @@ def step_deck(header, netlist, vdd, trim):
     code = TRIM_CODES[0]
     lines += [f"vtrim{4 - bit} trim{4 - bit} 0 dc {vdd * int(code[bit]):g}" for bit in range(5)]
     lines += [
-        "xdut vdd vdd vdd vdd 0 iref in out tia_out tia_out trim4 trim3 trim2 trim1 trim0 chain",
+        "xdut vdd vdd vdd vdd 0 iref in out tia_out tia_out trim4 trim3 trim2 trim1 trim0 vdd in 0 0 out chain",
         "cload out 0 10f",
         ".control",
         f"tran 2n {STEP_FIRST_US + len(STEP_NA) * STEP_PERIOD_US}u 0 5n",
@@ -276,7 +304,7 @@ def link_deck(header, netlist, peak_na):
             lines.append(f"ibit{first} photo 0 {pulse(peak_na, start, length * measure.BIT * 1e6)}")
     lines += [
         "xpd in 0 photodiode",
-        "xdut vdd 0 iref in out vdd 0 0 0 0 wakerx",
+        "xdut vdd 0 iref in out vdd 0 0 0 0 0 0 wakerx",
         "cload out 0 10f",
         "bhalf half 0 v={vdd/2}",
         ".control",
@@ -290,6 +318,119 @@ def link_deck(header, netlist, peak_na):
     return "\n".join(lines)
 
 
+def servo_deck(header, netlist, canceller, devices, r_s, vdd):
+    """The servo with amb_en high: its cancel current in darkness and under light, the loop gain by
+    a Tian probe between its output and in, at 1x and with release, with the transfer from tia_out
+    to the integrator, the .noise of the chain with each canceller device's share, the chain's
+    transfer with the servo held and with amb_en low, and a transient that toggles freeze and then
+    slews the servo.
+
+    freeze comes from a source that is low for every operating point, because one solved with
+    freeze on out can find the servo frozen. The held transfer shorts the integrator with 1 F,
+    which leaves the operating point alone."""
+    lines = includes(header, netlist, "the ambient-light servo") + [
+        "vsupply supply 0 dc {vdd}",
+        "rsupply supply vdd 5",
+        "iref vdd iref_source 1u",
+        "rref iref_source iref 5",
+        "xpd in 0 photodiode",
+        "iambient in 0 dc 0",
+        "isignal in 0 dc 0 ac 0",
+        f"istep in 0 pwl(0 0 {SLEW_STEP_US}u 0 {SLEW_STEP_US + 0.02:g}u {-SLEW_STEP:g})",
+        f"vfreeze freeze 0 dc 0 pwl({freeze_edges(vdd)})",
+        f"vamb amb_en 0 dc {vdd:g}",
+        f"vrelease release 0 dc 0 pwl(0 0 {RELEASE_US}u 0 {RELEASE_US + 0.02:g}u {vdd:g})",
+        "xdut vdd vdd vdd vdd 0 iref in out tia_out tia_out vdd 0 0 0 0 vdd x amb_en release freeze chain",
+        "cload out 0 10f",
+        "vinj in x dc 0 ac 0",
+        "iinj 0 x dc 0 ac 0",
+        f"cheld xdut.{canceller}.vint 0 1e-18",
+        ".control",
+    ]
+
+    # null and cancel current, dark and lit
+    lines += [
+        "op",
+        "let cancel = -i(vinj)",
+        f"let rvalue = @n.xdut.{r_s}.nr1[r_ac]",
+        'echo "dark_cancel $&cancel" > servo.dat',
+        'echo "r_s $&rvalue" >> servo.dat',
+        f"alter iambient dc={SERVO_AMBIENT:g}",
+        "op",
+        "let cancel = -i(vinj)",
+        'echo "lit_cancel $&cancel" >> servo.dat',
+    ]
+
+    # loop gain at 1x and with release, a voltage run and a current run each
+    for label, release in (("loop", 0), ("release", vdd)):
+        lines += [
+            f"alter vrelease dc={release:g}",
+            "alter vinj acmag=1",
+            "ac dec 20 10 10meg",
+            "let tv = -v(x) / v(in)",
+            f"let integrator = v(xdut.{canceller}.vint) / v(tia_out)",
+            f"wrdata {label}_voltage.dat tv integrator",
+            "alter vinj acmag=0",
+            "alter iinj acmag=1",
+            "ac dec 20 10 10meg",
+            "let ti = (1 + i(vinj)) / (-i(vinj))",
+            f"wrdata {label}_current.dat ti",
+            "alter iinj acmag=0",
+        ]
+    lines.append("alter vrelease dc=0")
+
+    # .noise under light, and the canceller's own share of the output noise
+    lines += [
+        "alter isignal acmag=1",
+        "noise v(xdut.cmp_p, xdut.cmp_n) isignal dec 40 1k 2meg 1",
+        'echo "inoise_total $&inoise_total" >> servo.dat',
+        "setplot previous",
+        "let canceller = 0 * onoise_spectrum",
+    ]
+    for name, model in devices:
+        inner = f"n{model}" if model in (NMOS, PMOS) else "nr1"
+        lines.append(f"let canceller = canceller + onoise_n.xdut.{name}.{inner}^2")
+    lines += ["wrdata noise_lit.dat inoise_spectrum onoise_spectrum canceller"]
+
+    # transfers, the servo held under light, then amb_en low in darkness
+    lines += [
+        "alter cheld 1",
+        "ac dec 20 1k 100meg",
+        "let zdiff = v(xdut.cmp_p) - v(xdut.cmp_n)",
+        "wrdata held.dat zdiff",
+        "alter cheld 1e-18",
+        "alter vamb dc=0",
+        "alter iambient dc=0",
+        "ac dec 20 1k 100meg",
+        "let zdiff = v(xdut.cmp_p) - v(xdut.cmp_n)",
+        "wrdata disabled.dat zdiff",
+        f"alter vamb dc={vdd:g}",
+        "alter isignal acmag=0",
+        f"alter iambient dc={SERVO_AMBIENT:g}",
+    ]
+
+    # freeze cycles and slew under light
+    lines += [
+        f"tran 10n {SLEW_END_US}u 0 20n",
+        "let cancel = -i(vinj)",
+        f"wrdata slew.dat cancel v(xdut.{canceller}.vint)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def freeze_edges(vdd):
+    """Corners of a pwl that holds freeze high for the first half of each of FREEZE_CYCLES periods."""
+    points = [(0, 0)]
+    for cycle in range(FREEZE_CYCLES):
+        start = FREEZE_START_US + cycle * FREEZE_PERIOD_US
+        middle = start + FREEZE_PERIOD_US / 2
+        points += [(start, 0), (start + 0.002, vdd), (middle, vdd), (middle + 0.002, 0)]
+    return " ".join(f"{time:g}u {level:g}" for time, level in points)
+
+
 def prepare_steps(folder, header_text, netlist, temperature, vdd, trim):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header_at(header_text, temperature))
@@ -301,6 +442,17 @@ def prepare_link(folder, header_text, netlist, peak_na):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header_text)
     (folder / "model.sp").write_text(link_deck(folder / "header.spice", netlist, peak_na))
+    headroom.write_spiceinit(folder)
+
+
+def prepare_servo(folder, header_text, netlist, temperature, vdd):
+    folder.mkdir(parents=True, exist_ok=True)
+    wakerx = (ROOT / "circuits/wakerx.sp").read_text()
+    circuits = headroom.read_subcircuits(netlist.read_text() + wakerx)
+    found = headroom.devices(circuits, "chain", keep=headroom.MOS | {"rhigh"})
+    canceller, devices, r_s = canceller_devices(found, circuits["chain"])
+    (folder / "header.spice").write_text(header_at(header_text, temperature))
+    (folder / "model.sp").write_text(servo_deck(folder / "header.spice", netlist, canceller, devices, r_s, vdd))
     headroom.write_spiceinit(folder)
 
 
@@ -443,6 +595,50 @@ def read_steps(folder, trim):
             ramp = read_columns(folder / f"trim_{code}.dat", 4)
             result["trim"][code] = (ramp[:, 0], ramp[:, 1], ramp[:, 3])
     return result
+
+
+def tian(voltage, current):
+    """Loop gain from the Tian probe's voltage and current runs."""
+    return (voltage * current - 1) / (voltage + current + 2)
+
+
+def read_servo(folder):
+    """Every result of one servo run, as arrays and numbers."""
+    folder = Path(folder)
+    values = {labels[0]: numbers[0] for labels, numbers in read_labelled(folder / "servo.dat", 1)}
+    if set(values) != {"dark_cancel", "r_s", "lit_cancel", "inoise_total"} or values["r_s"] <= 0:
+        raise SimulationError(f"{folder / 'servo.dat'}: expected dark_cancel, r_s, lit_cancel and inoise_total")
+    loops = {}
+    for label in ("loop", "release"):
+        frequency, (voltage, integrator) = read_complex(folder / f"{label}_voltage.dat", 2)
+        current_frequency, (current,) = read_complex(folder / f"{label}_current.dat", 1)
+        if not np.array_equal(frequency, current_frequency):
+            raise SimulationError(f"{folder}: the {label} probe's runs are on different frequencies")
+        loops[label] = (frequency, tian(voltage, current))
+        loops[label + "_integrator"] = (frequency, integrator)
+    noise = read_columns(folder / "noise_lit.dat", 6)
+    if np.any(noise[:, 1] <= 0) or np.any(noise[:, 3] <= 0):
+        raise SimulationError(f"{folder / 'noise_lit.dat'}: a noise density is not above zero")
+    frequency, (held,) = read_complex(folder / "held.dat", 1)
+    disabled_frequency, (disabled,) = read_complex(folder / "disabled.dat", 1)
+    if not np.array_equal(frequency, disabled_frequency):
+        raise SimulationError(f"{folder}: the held and disabled transfers are on different frequencies")
+    slew = read_columns(folder / "slew.dat", 4)
+    return {
+        **values,
+        "loop": loops["loop"],
+        "release_loop": loops["release"],
+        "integrator": loops["loop_integrator"],
+        "noise_frequency": noise[:, 0],
+        "inoise_density": noise[:, 1] ** 2,
+        "canceller_density": noise[:, 5] * (noise[:, 1] / noise[:, 3]) ** 2,
+        "frequency": frequency,
+        "z_held": held,
+        "z_disabled": disabled,
+        "slew_time": slew[:, 0],
+        "slew_cancel": slew[:, 1],
+        "slew_vint": slew[:, 3],
+    }
 
 
 def link_errors(columns):

@@ -408,3 +408,272 @@ def test_series_chain_fails_on_a_branch_or_a_gap():
 def test_resistors_sums_the_chain_and_keeps_one_filter_resistor_each():
     found = [(name, "rhigh", *sorted(nets), "vss") for name, nets in STRIPES] + [("x8", "rhigh", "xbias.vref", "vref_pa", "vss")]
     assert sims.resistors(found) == {"r_f": ["x1", "x2", "x3"], "r_vref_tia": ["x9"], "r_vref_pa": ["x8"]}
+
+
+# ambient-light servo
+
+def servo_case(tmp_path):
+    return copy_cases(tmp_path, "servo")
+
+
+def test_a_complete_servo_run_is_read(tmp_path):
+    servo = sims.read_servo(servo_case(tmp_path))
+    assert servo["r_s"] == pytest.approx(2.0e5)
+    frequency, loop = servo["loop"]
+    assert abs(loop[0]) == pytest.approx(250 / abs(1 + 0.25j), rel=1e-3)
+    assert servo["canceller_density"][0] == pytest.approx((0.6 * 5e-13) ** 2, rel=1e-6)
+    assert (servo["z_held"] / servo["z_disabled"])[0] == pytest.approx(0.97, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["servo.dat", "release_current.dat", "held.dat", "noise_lit.dat", "slew.dat"])
+def test_a_missing_servo_result_fails(tmp_path, name):
+    folder = servo_case(tmp_path)
+    (folder / name).unlink()
+    with pytest.raises(sims.SimulationError):
+        sims.read_servo(folder)
+
+
+def test_a_servo_run_without_r_s_fails(tmp_path):
+    folder = servo_case(tmp_path)
+    text = (folder / "servo.dat").read_text()
+    (folder / "servo.dat").write_text("\n".join(line for line in text.splitlines() if not line.startswith("r_s")) + "\n")
+    with pytest.raises(sims.SimulationError):
+        sims.read_servo(folder)
+
+
+def test_a_garbled_slew_record_fails(tmp_path):
+    folder = servo_case(tmp_path)
+    shutil.copy(CASES / "garbled_sweep.txt", folder / "slew.dat")
+    with pytest.raises(sims.SimulationError):
+        sims.read_servo(folder)
+
+
+def test_tian_probe_of_equal_runs():
+    # equal voltage and current runs x give a loop gain of (x - 1) / 2
+    assert sims.tian(np.array([7.0]), np.array([7.0]))[0] == pytest.approx(3.0)
+
+
+def test_servo_model_from_a_known_run(tmp_path):
+    servo, figures = bench.servo_model(sims.read_servo(servo_case(tmp_path)), (2.4e6, 0.8))
+    assert servo.sensing == pytest.approx((0.3, 8e-6, 100e3), rel=0.03)
+    assert servo.normal.gain == pytest.approx(250, rel=0.02)
+    assert servo.normal.crossover == pytest.approx(10e3, rel=0.02)
+    assert servo.fast.crossover == pytest.approx(80e3, rel=0.02)
+    # the measured currents over the share of 0.97 that R_s leaves the TIA
+    assert servo.dark_error == pytest.approx(2e-9, rel=1e-3)
+    assert servo.dark_cancel == pytest.approx(-2e-9, rel=1e-3)
+    assert servo.normal.slew == pytest.approx(3e-3, rel=0.01)
+    assert servo.fast.slew == pytest.approx(30e-3, rel=0.01)
+    assert servo.injection == pytest.approx(-3e-9, rel=0.01)
+    assert figures["amb_share_pct"] == pytest.approx(97, rel=1e-3)
+
+
+def test_servo_model_fails_on_a_rising_cancel_current(tmp_path):
+    run = sims.read_servo(servo_case(tmp_path))
+    run["slew_cancel"] = 2e-6 - run["slew_cancel"]
+    with pytest.raises(receiver.ModelError):
+        bench.servo_model(run, (2.4e6, 0.8))
+
+
+def test_crossover_of_a_leaky_integrator():
+    frequency = np.geomspace(10, 1e6, 2001)
+    loop = 300 / (1 + 1j * frequency * 300 / 12e3)
+    assert bench.crossover(frequency, loop) == pytest.approx(12e3 * np.sqrt(300**2 - 1) / 300, rel=1e-4)
+
+
+def test_crossover_missing_fails():
+    frequency = np.geomspace(10, 1e6, 41)
+    with pytest.raises(receiver.ModelError):
+        bench.crossover(frequency, np.full(frequency.size, 2.0 + 0j))
+
+
+def test_integrator_fit_reads_gain_and_crossover():
+    frequency = np.geomspace(10, 10e6, 121)
+    loop = 250 / (1 + 1j * frequency * 250 / 10e3) * receiver.one_pole(frequency, 1, 1e6)
+    integrator = bench.integrator_fit(frequency, loop, 4e-3)
+    assert integrator.gain == pytest.approx(250, rel=0.01)
+    assert integrator.crossover == pytest.approx(10e3, rel=0.01)
+    assert integrator.slew == 4e-3
+
+
+def test_freeze_injection_known_answer_and_sign():
+    integrator = receiver.Integrator(gain=250, crossover=10e3, slew=3e-3)
+    decay = np.exp(-integrator.rate() * sims.FREEZE_PERIOD_US * 0.5e-6)
+    time = np.linspace(0, sims.SLEW_END_US * 1e-6, 2401)
+    stop = (sims.FREEZE_START_US + sims.FREEZE_CYCLES * sims.FREEZE_PERIOD_US) * 1e-6
+    for step in (-3e-9, 2e-9):
+        offset = step * sum(decay ** cycle for cycle in range(1, sims.FREEZE_CYCLES + 1))
+        cancel = np.where(time >= stop, 1e-6 + offset, 1e-6)
+        assert bench.freeze_injection(time, cancel, integrator) == pytest.approx(step, rel=1e-6)
+
+
+def test_refined_adds_fine_steps_below_the_first_pass():
+    asked = []
+
+    def errors_at(peak):
+        asked.append(peak)
+        return 0 if peak >= 41.5 else 500
+
+    peaks, errors = bench.refined({36.0: 900, 40.0: 400, 44.0: 0}, errors_at, 4.0, 1.0, 131072)
+    assert asked == [41.0, 42.0, 43.0]
+    assert list(peaks) == [36, 40, 41, 42, 43, 44]
+    assert list(errors) == [900, 400, 500, 0, 0, 0]
+
+
+def test_refined_fails_when_the_first_point_passes():
+    with pytest.raises(receiver.ModelError):
+        bench.refined({16.0: 0, 20.0: 0}, lambda peak: 0, 4.0, 1.0, 131072)
+    with pytest.raises(receiver.ModelError):
+        bench.refined({16.0: 900, 20.0: 800}, lambda peak: 0, 4.0, 1.0, 131072)
+
+
+def test_release_timer_sets_on_the_eightieth_high_sample_and_clears_on_a_low():
+    count, released = np.zeros(1, dtype=int), []
+    for sample in [True] * 85 + [False] + [True] * 3:
+        count = receiver.release_timer(count, np.array([sample]))
+        released.append(bool(count[0] == receiver.RELEASE_RUN))
+    assert released.index(True) == 79
+    assert all(released[79:85]) and not any(released[85:])
+    assert count[0] == 3
+
+
+def test_release_timer_carries_its_count():
+    count = receiver.release_timer(np.array([79, 12]), np.array([True, False]))
+    assert list(count) == [receiver.RELEASE_RUN, 0]
+
+
+def ideal_servo(injection=0.0):
+    return receiver.Servo(
+        dark_error=2e-9, dark_cancel=-2e-9,
+        normal=receiver.Integrator(gain=300, crossover=10e3, slew=4e-3),
+        fast=receiver.Integrator(gain=300, crossover=100e3, slew=40e-3),
+        share=(np.array([1.0, 1e9]), np.array([1.0 + 0j, 1.0 + 0j])), tia=(1e9, 0.7), sensing=(0.0, 1e-6, 1e9),
+        injection=injection)
+
+
+def test_servo_settles_on_its_dark_point_less_its_leak():
+    servo = ideal_servo()
+    assert servo.settled(0.0) == pytest.approx(-2e-9)
+    assert servo.settled(1e-6) == pytest.approx((300 * (1e-6 - 2e-9) - 2e-9) / 301)
+
+
+def test_servo_step_moves_towards_the_light_and_holds_when_frozen():
+    servo = ideal_servo()
+    start = servo.settled(1e-6)
+    # a 10 nA step for 1 us: small, so it follows the exponential
+    target = servo.normal.target(1.01e-6, servo)
+    moved = servo.step(np.array([start]), 1.01e-6, 1e-6, False)[0]
+    assert moved - start == pytest.approx((target - start) * (1 - np.exp(-servo.normal.rate() * 1e-6)), rel=1e-9)
+    assert moved > start
+    assert servo.step(np.array([start]), 1.01e-6, 0.0, False)[0] == start
+    # a 1 uA step is slew limited, ten times faster under release
+    assert servo.step(np.array([0.0]), 1e-6, 1e-6, False)[0] == pytest.approx(4e-9)
+    assert servo.step(np.array([0.0]), 1e-6, 1e-6, True)[0] == pytest.approx(40e-9)
+    assert servo.step(np.array([1e-6]), 0.0, 1e-6, False)[0] == pytest.approx(1e-6 - 4e-9)
+
+
+def ideal_chain():
+    comparator = receiver.Comparator(rise=0.05, fall=0.03, clip=5e-3, tau_rise=20e-9, tau_fall=20e-9, delay=50e-9)
+    return receiver.Chain(step=(1e9, 0.5, 1e10, 0, 0, 1e-6), curve_current=np.array([0, 1e-6]),
+                          curve_volts=np.array([0, 2.0]), comparator=comparator, ripple=0.0, noise=None)
+
+
+def test_comparator_recursion_follows_the_fft_detectors():
+    rate = 40e6
+    comparator = receiver.Comparator(rise=0.05, fall=0.035, clip=0.027, tau_rise=149e-9, tau_fall=109e-9, delay=53e-9)
+    volts = np.zeros(8000)
+    volts[2000:5000] = 0.06
+    setting, clearing = comparator.detectors(volts, rate)
+    share, _, whole, fraction = comparator.recursion(rate)
+    level, filtered = 0.0, []
+    for value in np.clip(volts - comparator.rise, -comparator.clip, comparator.clip):
+        level += share * (value - level)
+        filtered.append(level)
+    filtered = np.concatenate([np.full(whole + 1, filtered[0]), filtered])
+    delayed = (1 - fraction) * filtered[1:volts.size + 1] + fraction * filtered[:volts.size]
+    assert np.argmax(delayed[2000:] > 0) == np.argmax(setting[2000:])
+
+
+def test_strong_code_under_ambient_decodes_only_with_the_servo():
+    chain, servo = ideal_chain(), ideal_servo()
+    bits = np.random.default_rng(7).integers(0, 2, 2 * receiver.PIECE_BITS + 40).astype(bool)
+    assert receiver.bit_errors(chain, 60e-9, bits, None, bits.size, servo, 1e-6) == 0
+    # without the servo 1 uA holds the output high, so every zero is an error
+    assert receiver.bit_errors(chain, 60e-9, bits, None, bits.size, None, 1e-6) == np.count_nonzero(~bits)
+
+
+def steady_light(background, bits, extra=0.0, first=0, last=0):
+    """Light for a servo record: LEAD_BITS then bits, with extra added over bits first to last."""
+    per_bit = receiver.SAMPLES_PER_BIT
+    light = np.full((receiver.LEAD_BITS + bits) * per_bit, background)
+    light[(receiver.LEAD_BITS + first) * per_bit:(receiver.LEAD_BITS + last) * per_bit] += extra
+    return light
+
+
+def test_servo_holds_through_a_short_pulse_and_releases_on_a_long_one():
+    chain, servo = ideal_chain(), ideal_servo()
+    start = receiver.ServoState(servo.settled(1e-6))
+
+    # 19 us of 100 nA: the output stays high and the servo holds. It learns only in the comparator's
+    # delay, where 19 us of learning would have taken 70 nA.
+    output, state = receiver.cancelled_record(chain, servo, steady_light(1e-6, 40, 100e-9, 5, 24), None, 0, start)
+    assert output[5 * 40 + 10:24 * 40].all()
+    assert not output[-40:].any()
+    assert state.cancel == pytest.approx(start.cancel, abs=0.5e-9)
+
+    # 40 us of 100 nA: release after 80 synchronised samples, 20.5 us after the rise, then the fast
+    # OTA learns the pulse within a few microseconds
+    output, state = receiver.cancelled_record(chain, servo, steady_light(1e-6, 60, 100e-9, 5, 60), None, 0, start)
+    rise = np.argmax(output)
+    fall = rise + np.argmin(output[rise:])
+    assert 20.5e-6 < (fall - rise) / 40e6 < 25e-6
+    assert state.cancel > start.cancel + 80e-9
+    assert state.count == 0 and not state.high
+
+
+def test_each_freeze_steps_the_cancel_current():
+    chain = ideal_chain()
+    light = steady_light(1e-6, 9, 100e-9, 2, 4) + steady_light(0.0, 9, 100e-9, 6, 8)
+    ended = {}
+    for injection in (0.0, -1e-9):
+        servo = ideal_servo(injection)
+        start = receiver.ServoState(servo.settled(1e-6))
+        output, state = receiver.cancelled_record(chain, servo, light, None, 0, start)
+        assert np.count_nonzero(output[1:] & ~output[:-1]) == 2
+        ended[injection] = state.cancel
+    # two steps of -1 nA, of which the servo wins back a fifth in the 6 us it learns
+    assert -2e-9 < ended[-1e-9] - ended[0.0] < -1.5e-9
+
+
+def test_a_servo_record_of_part_bits_fails():
+    chain, servo = ideal_chain(), ideal_servo()
+    light = np.full(receiver.LEAD_BITS * receiver.SAMPLES_PER_BIT + 30, 1e-6)
+    with pytest.raises(receiver.ModelError):
+        receiver.cancelled_record(chain, servo, light, None, 0, receiver.ServoState(0.0))
+
+
+def test_idle_record_under_slow_flicker_stays_quiet_and_fast_flicker_toggles():
+    chain, servo = ideal_chain(), ideal_servo()
+    bits = 2 * receiver.PIECE_BITS
+    assert receiver.idle_record(chain, 1e-6, bits, None, 0x8769, bits, servo, 0.2, 100) == (0, 0)
+    # 20 % at 200 kHz is far above the loop's crossover, so 100 nA swings reach the comparator
+    toggles, wakes = receiver.idle_record(chain, 1e-6, bits, None, 0x8769, bits, servo, 0.2, 200e3)
+    assert toggles >= 2 * 0.2e6 * bits * 1e-6 * 0.9
+
+
+def test_lit_noise_adds_shot_noise_r_s_and_the_canceller():
+    dark = receiver.NoiseModel(
+        kelvin=300, r_f=1e6, c_in=0.0, pair=receiver.DeviceNoise(1e-24, 0, 1e-4),
+        sources=receiver.DeviceNoise(0, 0, 1), mirror=receiver.DeviceNoise(0, 0, 1),
+        postamp=receiver.DeviceNoise(0, 0, 1), r_vref_tia=0, r_vref_pa=0, corner_tia=1e4, corner_pa=1e4,
+        upstream_frequency=np.array([1.0, 1e9]), upstream_density=np.array([1e-40, 1e-40]),
+        tia=(1e6, 1e7, 0.7))
+    canceller = (np.array([1e3, 1e6]), np.array([4e-26, 1e-26]))
+    lit = receiver.NoiseModel(**{**dark.__dict__, "r_s": 2.5e5, "canceller": canceller, "ambient": 1e-6})
+    frequency = np.array([1e3])
+    terms = lit.terms(frequency)
+    assert terms["light shot noise"][0] == pytest.approx(2 * 1.602176634e-19 * 1e-6)
+    assert terms["canceller"][0] == pytest.approx(4e-26)
+    # the pair's noise voltage sees 1/R_F + 1/R_s, five times the admittance of R_F alone
+    assert terms["TIA pair"][0] == pytest.approx(25 * dark.terms(frequency)["TIA pair"][0], rel=1e-9)
+    assert "canceller" not in dark.terms(frequency)

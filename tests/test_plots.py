@@ -13,7 +13,8 @@ SCRIPT = ROOT / "doc" / "plots" / "plots.py"
 sys.path.insert(0, str(SCRIPT.parent))
 import plots  # noqa: E402
 
-PNGS = ["transimpedance", "supply_rejection", "threshold_spread", "link", "sensitivity", "false_wake", "model_noise", "trim_curve"]
+PNGS = ["transimpedance", "supply_rejection", "threshold_spread", "link", "sensitivity", "false_wake", "ber_ambient",
+        "false_wake_flicker", "model_noise", "trim_curve"]
 
 
 @pytest.fixture
@@ -31,7 +32,7 @@ def run(tmp_path):
     (spec / "link" / "tt").mkdir(parents=True)
     shutil.copy(CASES / "link.txt", spec / "link" / "tt" / "link.dat")
     (spec / "model" / "tt").mkdir(parents=True)
-    for name in ["ber.csv", "false_wake.csv", "noise.csv"]:
+    for name in ["ber.csv", "ber_ambient.csv", "false_wake.csv", "flicker_false_wake.csv", "noise.csv"]:
         shutil.copy(CASES / name, spec / "model" / "tt")
     for corner in ["tt", "slow", "fast"]:
         (spec / "trim_curve" / corner).mkdir(parents=True)
@@ -144,3 +145,59 @@ def test_trim_curve_fails_on_a_missing_code(run):
     result, _ = draw(run, "trim_curve")
     assert result.returncode != 0
     assert "rise_code28_na" in result.stderr
+
+
+def test_ambient_error_rates_sorted_with_bounds():
+    path = CASES / "ber_ambient.csv"
+    table, peak, rate, seen = plots.error_rates(path, plots.BER_AMBIENT_HEADER)
+    assert list(peak) == [20, 28, 36, 41, 42, 43, 44]
+    assert rate[3] == pytest.approx(95 / 20000)
+    assert not seen[5] and rate[5] == pytest.approx(1 / 20000)
+    assert plots.single(path, table, "ambient_na") == 1000
+
+
+def test_ambient_levels_must_agree(run):
+    path = run / "spec" / "model" / "tt" / "ber_ambient.csv"
+    path.write_text(path.read_text().replace("44,1000,", "44,500,"))
+    result, _ = draw(run, "ber_ambient")
+    assert result.returncode != 0
+    assert "ambient_na differs between lines" in result.stderr
+
+
+def test_missing_ambient_ber_fails(run):
+    (run / "spec" / "model" / "tt" / "ber_ambient.csv").unlink()
+    result, out = draw(run, "ber_ambient")
+    assert result.returncode != 0
+    assert "ber_ambient.csv is missing" in result.stderr
+    assert not out.exists()
+
+
+def test_ambient_plot_needs_the_dark_curve(run):
+    (run / "spec" / "model" / "tt" / "ber.csv").unlink()
+    result, _ = draw(run, "ber_ambient")
+    assert result.returncode != 0
+    assert "ber.csv is missing" in result.stderr
+
+
+def test_flicker_plot_alone(run):
+    result, out = draw(run, "false_wake_flicker")
+    assert result.returncode == 0, result.stderr
+    assert [path.name for path in out.iterdir()] == ["false_wake_flicker.png"]
+    width, height = png_size(out / "false_wake_flicker.png")
+    assert width <= 640 and height <= 400
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("750,20,100,200000,0.2,130,1,5", "750,20,100,200000,0.2,130.5,1,5", "toggles is not a count"),
+    ("1000,20,100,1000000,1,2200,3,3", "1000,20,100,1000000,1,2200,3,30", "differs from its counts"),
+    ("500,20,100", "500,40,100", "depth_pct differs between lines"),
+    ("250,20,100,200000,0.2,0,0,0", "250,20,100,200000,0.2,0,0", "expected 8 fields"),
+])
+def test_bad_flicker_table_fails(run, old, new, message):
+    path = run / "spec" / "model" / "tt" / "flicker_false_wake.csv"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    result, _ = draw(run, "false_wake_flicker")
+    assert result.returncode != 0
+    assert message in result.stderr

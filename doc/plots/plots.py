@@ -36,7 +36,9 @@ FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 SAMPLE = re.compile(r"^(.+)_sample_(\d+)$")
 
 BER_HEADER = ["peak_na", "bits", "errors", "ber"]
+BER_AMBIENT_HEADER = ["peak_na", "ambient_na", "bits", "errors", "ber"]
 FALSE_WAKE_HEADER = ["background_na", "bits", "seconds", "toggles", "wakes", "wakes_per_s"]
+FLICKER_HEADER = ["background_na", "depth_pct", "flicker_hz", "bits", "seconds", "toggles", "wakes", "wakes_per_s"]
 NOISE_HEADER = ["frequency_hz", "model_a2_per_hz", "transistors_a2_per_hz"]
 
 
@@ -123,6 +125,26 @@ def rates(path, count, total, stated, name):
         raise PlotError(f"{path}: a stated rate differs from its counts")
     seen = count > 0
     return np.where(seen, rate, 1 / total), seen
+
+
+def single(path, table, name):
+    """The one value that a column holds on every line."""
+    values = np.unique(table[name])
+    if values.size != 1:
+        raise PlotError(f"{path}: {name} differs between lines")
+    return values[0]
+
+
+def error_rates(path, header):
+    """Peak light, error rate (or its bound) and whether errors were seen, from a bit error table."""
+    table = read_table(path, header)
+    counted(path, table, "bits")
+    counted(path, table, "errors")
+    if np.any(table["errors"] > table["bits"]):
+        raise PlotError(f"{path}: more errors than bits on a line")
+    order = np.argsort(table["peak_na"])
+    rate, seen = rates(path, table["errors"][order], table["bits"][order], table["ber"][order], "bits")
+    return table, table["peak_na"][order], rate, seen
 
 
 def frequency_records(run, bench, file, name):
@@ -268,9 +290,13 @@ def link(run, source):
     return finish(fig, axes), f"{len(time)} points"
 
 
-def counts_and_bounds(ax, x, rate, seen, color, counted_label, bound_label):
-    """A rate curve: counted points filled, points with no event hollow at their bound."""
-    ax.plot(x, rate, color=color, linewidth=1, alpha=0.6)
+def counts_and_bounds(ax, x, rate, seen, color, counted_label, bound_label, joined=True):
+    """A rate curve: counted points filled, points with no event hollow at their bound. Unjoined,
+    only the counted points carry a line, for records of different lengths."""
+    if joined:
+        ax.plot(x, rate, color=color, linewidth=1, alpha=0.6)
+    elif seen.any():
+        ax.plot(x[seen], rate[seen], color=color, linewidth=1, alpha=0.6)
     if seen.any():
         ax.plot(x[seen], rate[seen], "o", color=color, markersize=4, label=counted_label)
     if not seen.all():
@@ -279,14 +305,7 @@ def counts_and_bounds(ax, x, rate, seen, color, counted_label, bound_label):
 
 def sensitivity(run, source):
     path = run / "spec" / "model" / "tt" / "ber.csv"
-    table = read_table(path, BER_HEADER)
-    counted(path, table, "bits")
-    counted(path, table, "errors")
-    if np.any(table["errors"] > table["bits"]):
-        raise PlotError(f"{path}: more errors than bits on a line")
-    order = np.argsort(table["peak_na"])
-    rate, seen = rates(path, table["errors"][order], table["bits"][order], table["ber"][order], "bits")
-    peak = table["peak_na"][order]
+    _, peak, rate, seen = error_rates(path, BER_HEADER)
 
     fig, (ax,) = figure(f"Bit error rate against peak photocurrent, Python model at tt, {source}")
     counts_and_bounds(ax, peak, rate, seen, "tab:blue", "errors counted", "no error, below 1/bits")
@@ -297,6 +316,24 @@ def sensitivity(run, source):
     ax.set_ylabel("Bit error rate", fontsize=9)
     ax.legend(fontsize=7)
     return finish(fig, [ax]), f"{len(peak)} points"
+
+
+def ber_ambient(run, source):
+    folder = run / "spec" / "model" / "tt"
+    _, dark_peak, dark_rate, dark_seen = error_rates(folder / "ber.csv", BER_HEADER)
+    table, peak, rate, seen = error_rates(folder / "ber_ambient.csv", BER_AMBIENT_HEADER)
+    ambient = single(folder / "ber_ambient.csv", table, "ambient_na")
+
+    fig, (ax,) = figure(f"Bit error rate, dark and under {ambient / 1e3:g} uA with the servo, Python model at tt, {source}")
+    counts_and_bounds(ax, dark_peak, dark_rate, dark_seen, "tab:blue", "darkness", "darkness, no error")
+    counts_and_bounds(ax, peak, rate, seen, "tab:orange", f"{ambient / 1e3:g} uA steady light",
+                      f"{ambient / 1e3:g} uA, no error")
+    ax.axhline(BER_LEVEL, color="tab:red", linestyle="--", linewidth=1, label=f"BER 1e{round(math.log10(BER_LEVEL))}")
+    log_axis(ax, np.concatenate([dark_rate, rate, [BER_LEVEL]]))
+    ax.set_xlabel("Peak photocurrent (nA)", fontsize=9)
+    ax.set_ylabel("Bit error rate", fontsize=9)
+    ax.legend(fontsize=7)
+    return finish(fig, [ax]), f"{len(dark_peak)} and {len(peak)} points"
 
 
 def false_wake(run, source):
@@ -317,6 +354,31 @@ def false_wake(run, source):
                       "no edge, below 1/seconds")
     log_axis(ax, np.concatenate([rate, toggle_rate]))
     ax.set_xlabel("Background photocurrent (nA)", fontsize=9)
+    ax.set_ylabel("Events per second", fontsize=9)
+    ax.legend(fontsize=7)
+    return finish(fig, [ax]), f"{len(background)} points"
+
+
+def false_wake_flicker(run, source):
+    path = run / "spec" / "model" / "tt" / "flicker_false_wake.csv"
+    table = read_table(path, FLICKER_HEADER)
+    for name in ["bits", "toggles", "wakes"]:
+        counted(path, table, name)
+    depth, flicker = single(path, table, "depth_pct"), single(path, table, "flicker_hz")
+    order = np.argsort(table["background_na"])
+    seconds = table["seconds"][order]
+    rate, seen = rates(path, table["wakes"][order], seconds, table["wakes_per_s"][order], "seconds")
+    toggles = table["toggles"][order]
+    toggle_rate = np.where(toggles > 0, toggles, 1) / seconds
+    background = table["background_na"][order] / 1e3
+
+    fig, (ax,) = figure(f"False wakes and edges, {depth:g} % flicker at {flicker:g} Hz, servo on, Python model "
+                        f"at 70 C, {source}")
+    counts_and_bounds(ax, background, rate, seen, "tab:green", "wakes counted", "no wake, below 1/seconds", False)
+    counts_and_bounds(ax, background, toggle_rate, toggles > 0, "tab:orange", "comparator edges",
+                      "no edge, below 1/seconds", False)
+    log_axis(ax, np.concatenate([rate, toggle_rate]))
+    ax.set_xlabel("Mean photocurrent (uA)", fontsize=9)
     ax.set_ylabel("Events per second", fontsize=9)
     ax.legend(fontsize=7)
     return finish(fig, [ax]), f"{len(background)} points"
@@ -371,6 +433,8 @@ PLOTS = {
     "link": link,
     "sensitivity": sensitivity,
     "false_wake": false_wake,
+    "ber_ambient": ber_ambient,
+    "false_wake_flicker": false_wake_flicker,
     "model_noise": model_noise,
     "trim_curve": trim_curve,
 }
