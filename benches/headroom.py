@@ -37,7 +37,7 @@ AT_A_RAIL = {"xcmp.xload_mirror", "xcmp.xgain", "xcmp.xgain_load", "xcmp.xinv_n"
 # carry no current in the default state.
 CANCELLER_GATES = ["inv_amb", "inv_rel", "inv_hold", "inv_fast", "nand_free", "nor_hold", "nand_fast"]
 AT_A_RAIL |= {f"xamb.x{gate}_{device}" for gate in CANCELLER_GATES for device in ("n", "p", "n1", "n2", "p1", "p2")}
-AT_A_RAIL |= {"xamb.xfreeze_p", "xamb.xfreeze_n", "xamb.xfast_p", "xamb.xfast_n", "xamb.xfast_ns",
+AT_A_RAIL |= {"xamb.xzero_n", "xamb.xzero_p", "xamb.xfast_p", "xamb.xfast_n", "xamb.xfast_ns",
               "xamb.xsource_fast", "xamb.xsink_fast", "xamb.xsteer_a", "xamb.xsteer_b", "xamb.xswitch_n",
               "xamb.xswitch_p"}
 

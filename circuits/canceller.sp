@@ -19,6 +19,15 @@ xrdivide sense_p sense_n vss rhigh w=0.5u l=406u b=0 m=1 ; 1.2 MOhm, 0.375 of th
 xcsense_p sense_p vss cap_cmim w=18u l=18u ; 0.5 pF
 xcsense_n sense_n vss cap_cmim w=18u l=18u ; 0.5 pF
 
+* freeze
+* While out is high the sense nodes are shorted, so the OTA sees no difference
+* and its output stays at the dark null. Cutting the output devices instead
+* let their floating sources carry about 3 nA of cancel current per freeze into
+* vint, and the OTA's slow mirror node followed the light bit and fed it to vint
+* after the freeze.
+xzero_n sense_p hold sense_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u ; minimum, its charge is common mode
+xzero_p sense_p integrate sense_n vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
 * servo pair
 xpair_ap left sense_p source_a vss sg13_lv_nmos w=8u l=8u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; gm/ID near 27, 64 um2 for about 0.5 mV of offset
 xpair_an right sense_n source_a vss sg13_lv_nmos w=8u l=8u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; matched to xpair_ap
@@ -38,23 +47,20 @@ xload_l left left vdd vdd sg13_lv_pmos w=10u l=16u ng=10 as=2.9p ad=2.9p ps=25.8
 xload_r right right vdd vdd sg13_lv_pmos w=10u l=16u ng=10 as=2.9p ad=2.9p ps=25.8u pd=25.8u ; ten unit fingers
 xsource_mid middle right vdd vdd sg13_lv_pmos w=1u l=16u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; one finger, 1/10
 xsink_diode middle middle vss vss sg13_lv_nmos w=1u l=40u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; narrow and long, Vgs near 0.2 V at 5 nA
-xsource_out vint left source_p1 vdd sg13_lv_pmos w=1u l=16u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; one finger, 1/10
-xsink_out vint middle source_n1 vss sg13_lv_nmos w=1u l=40u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsource_out vint left vdd vdd sg13_lv_pmos w=1u l=16u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; one finger, 1/10
+xsink_out vint middle vss vss sg13_lv_nmos w=1u l=40u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xsource_fast vint left source_p9 vdd sg13_lv_pmos w=9u l=16u ng=9 as=2.61p ad=2.61p ps=23.22u pd=23.22u ; nine more fingers, 75 nA of slew for release
 xsink_fast fast_n middle source_n9 vss sg13_lv_nmos w=9u l=40u ng=9 as=2.61p ad=2.61p ps=23.22u pd=23.22u
 
-* freeze and release
+* release
 * Switching the tail made the two output paths settle at different rates, and
 * each change of current left charge on vint, 9 mV when release dropped. The OTA
-* therefore runs at one current, and switches cut its output devices to freeze
-* it (hold) or add nine fingers a side (faster). Nine source fingers alone would
-* leave the loop 80 mV off balance during release. An NMOS at zero Vgs passes
-* 17 nA per square when fast and hot, and a long switch on vint injects tens of
-* fC, so the nine sink fingers have a small drain switch on vint and a long one
-* in their source, and the off stack leaks little. The PMOS switches barely
-* leak and stay small.
-xfreeze_p source_p1 hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u ; minimum, little charge
-xfreeze_n source_n1 integrate vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; leaks only while frozen
+* therefore runs at one current, and release adds nine fingers a side (faster).
+* Nine source fingers alone would leave the loop 80 mV off balance. An NMOS at
+* zero Vgs passes 17 nA per square when fast and hot, and a long switch on vint
+* injects tens of fC, so the nine sink fingers have a small drain switch on vint
+* and a long one in their source, and the off stack leaks little. The PMOS
+* switch barely leaks and stays small.
 xfast_p source_p9 faster_off vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u ; minimum, little charge
 xfast_n fast_n faster vint vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u ; minimum, little charge on vint
 xfast_ns source_n9 faster vss vss sg13_lv_nmos w=0.5u l=16u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; long, so the off stack leaks little

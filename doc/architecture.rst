@@ -142,14 +142,15 @@ Its 75 nA tail gives an output transconductance of about 0.1 uS, and the loop ga
 R_F / R_s is a ratio of rhigh, so the crossover moves only with Gm (temperature through UT), the followers' gain and the MIM capacitor.
 In weak inversion an output mirror's threshold mismatch refers to the input one to one, so the output devices (16 and 40 um2) are as large as matching asks and the pair is 64 um2.
 
-The OTA runs at one current whenever ``amb_en`` is high.
-A first cut steered its tail to freeze it and added a ninefold tail for ``release``, but the sourcing and sinking paths settle at different rates (the sink path has one more mirror node), so every change of tail current left charge on ``vint``, 9 mV when ``release`` dropped.
-The OTA is therefore frozen and released at its output devices:
+The OTA runs at one current whenever ``amb_en`` is high, and its output devices are never cut:
 
-* ``hold`` (``amb_en`` high, ``out`` high, ``release`` low) opens switches in the sources of the one-finger source and sink devices, so no current reaches ``vint`` and the servo learns only from dark bits and does not remove the code's own mean;
-* ``faster`` (``amb_en`` and ``release`` high) connects nine more fingers on each side, ten times the output transconductance and slew (about 15 mV/us on ``vint``), and the crossover moves near 100 kHz.
+* ``hold`` (``amb_en`` high, ``out`` high, ``release`` low) shorts the two sense nodes with a transmission gate, so the OTA sees no difference and its output stays at the dark null, and the servo learns only from dark bits and does not remove the code's own mean;
+* ``faster`` (``amb_en`` and ``release`` high) connects nine more output fingers on each side, ten times the output transconductance and slew (about 18 mV/us on ``vint``), and the crossover moves to 60 to 100 kHz.
 
-An lv NMOS at zero Vgs passes about 17 nA per square when fast and hot, and a long switch on ``vint`` injects tens of fC, so the nine sink fingers have a minimum switch in their drain and a long one in their source, and the PMOS switches are minimum size.
+Two earlier freezes failed.
+Steering the tail away changed the OTA's current, and the sourcing and sinking paths settle at different rates (the sink path has one more mirror node), so every change left charge on ``vint``, 9 mV when ``release`` dropped.
+Cutting the output devices' sources let their floating sources carry about 3 nA of cancel current per freeze into ``vint``, and the OTA's slow mirror node followed each light bit and fed part of it to ``vint`` after the freeze, which the model found as a sensitivity of 52 nA under 1 uA of light.
+An lv NMOS at zero Vgs passes about 17 nA per square when fast and hot, and a long switch on ``vint`` injects tens of fC, so the nine sink fingers have a minimum switch in their drain and a long one in their source, and the PMOS switch is minimum size.
 
 ``amb_en`` low opens the switch in series with R_s, so no current reaches ``in``, and steers the tail into pair B, which compares V_c with ``vref_pa`` and holds V_c at the dark point.
 The same holds at power-up, since ``amb_en`` is low then.

@@ -353,3 +353,13 @@ In scratch copies of the recovery bench with the light stepping off at 5 us and 
 A detector was tried that compared a tenth of the OTA's left branch with a fortieth of its right one and switched in the release fingers while the left branch starved (about 50 nA of over-cancel).
 It gave the servo a second DC solution, and the servo bench's operating point under 1 uA landed with the post-amplifier's outputs 486 mV apart at tt and failed at slow, so it was taken out.
 This is still open.
+
+Cutting the output devices let the code into the servo
+-----------------------------------------------------
+
+The freeze first cut the OTA's one-finger source and sink devices in their sources.
+The model, fitted to the transistors' freeze cycles and servo input, read a sensitivity of 52.0 nA under 1 uA of steady light against 24.5 nA in darkness (``signoff sim signoff/wakerx.toml model --corner tt``).
+Two mechanisms stood behind it.
+The floating sources carried about 3 nA of cancel current into ``vint`` at each freeze, and the OTA kept running during a light bit, so its slow mirror node followed the bit and fed part of it into ``vint`` after the freeze, as a 30 % share with a 7.4 us time constant in the fit.
+A transistor run with a 30 nA code under 1 uA pulled the cancel current down 12 nA in 15 us, after which the comparator output stayed high (scratch run, not kept).
+The freeze now shorts the OTA's two sense nodes, so the OTA sees no difference during a light bit and its output devices are never cut.

@@ -376,8 +376,8 @@ Figures are from ``signoff sim`` runs of the project's benches on the extracted 
    * - A8
      - Dumping the tail to freeze lets the output mirror's node sag, and every unfreeze adds cancel current of one sign.
      - low
-     - The OTA runs at one current, and switches in its output devices freeze and release it (see the design notes).
-     - amb_light_bit_errors at tt, slow and fast: no bit error.
+     - The OTA runs at one current. The freeze shorts its two sense nodes, so its internal nodes stay at the dark null, and release switches in nine more output fingers a side (see the design notes).
+     - amb_light_bit_errors at tt, slow and fast: no bit error. The model's sensitivity under 1 uA (amb_sens_na) reads the code's leak into the servo.
    * - A9
      - ``release`` and ``out`` move the tail whatever ``amb_en`` is, so a release with ``amb_en`` low would wind the integrator up.
      - low
