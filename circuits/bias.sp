@@ -45,7 +45,10 @@ xmsinkpac pb_pa iref sinkpa vss sg13_lv_nmos w=8u l=2u ng=4 as=2.32p ad=2.32p ps
 xmsinkcmp sinkcmp nref vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; unit copy, 1 uA
 xmsinkcmpc pb_cmp iref sinkcmp vss sg13_lv_nmos w=8u l=2u ng=4 as=2.32p ad=2.32p ps=18.32u pd=18.32u ; cascode, high output resistance
 xmsinkamb sinkamb nref vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; twice the unit length, 0.5 uA
-xmsinkambc pb_amb iref sinkamb vss sg13_lv_nmos w=8u l=2u ng=4 as=2.32p ad=2.32p ps=18.32u pd=18.32u ; cascode, high output resistance
+* pb_amb follows the canceller's rail, and the cascode's gate-drain capacitance
+* carries that into iref, which every cascode shares. A quarter of the usual
+* width keeps the canceller's rail 12 dB further off the chain.
+xmsinkambc pb_amb iref sinkamb vss sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; cascode, a quarter of the others' width
 
 * cascode line
 * A long, strongly inverted diode gives pc a Vsg about 0.3 V above the

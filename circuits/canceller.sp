@@ -87,11 +87,18 @@ xcvc vc vss cap_cmim w=82u l=82u ; 10 pF, 16 kOhm at 1 MHz, so the source's ripp
 * output switch and R_s
 * R_s lies over the substrate, never in a well on vdd, so in sees no rail.
 xswitch_n vc amb_en far vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; passes the low end of vc
-xswitch_p vc amb_off far vc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; passes the high end, well on vc
+xswitch_p vc switch_off far vc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; passes the high end, well on vc
+* With amb_en low this gate sits at the rail, and its 0.6 fF of overlap put the
+* ripple through R_s into in, -41 dB at 10 MHz at the outputs when fast and cold.
+* The gate is static, so an RC holds it still at MHz.
+xrswitch amb_off switch_off vss rhigh w=0.5u l=338u b=0 m=1 ; 1 MOhm
+xcswitch switch_off vss cap_cmim w=18u l=18u ; 0.5 pF, 320 kHz
 xrs far cancel vss rhigh w=0.5u l=67.6u b=0 m=1 ; 0.2 MOhm, 1 uA from 0.2 V above Vref, 0.29 V at slow
 
 * control
-* hold = amb_en and out and not release, faster = amb_en and release
+* hold = amb_en and out and not release, faster = release or not amb_en. The
+* preset loop runs fast too, or at power-up it slewed vint off the ground rail
+* at 1.4 mV/us, and the transient stopped at ss with bcs passives.
 xinv_amb_n amb_off amb_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u ; minimum gates
 xinv_amb_p amb_off amb_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xinv_rel_n release_off release vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
@@ -106,12 +113,12 @@ xnor_hold_p1 hold_mid amb_off vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad
 xnor_hold_p2 hold learn hold_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xinv_hold_n integrate hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
 xinv_hold_p integrate hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xnand_fast_n1 faster_off amb_en fast_mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
-xnand_fast_n2 fast_mid release vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
-xnand_fast_p1 faster_off amb_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xnand_fast_p2 faster_off release vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xinv_fast_n faster faster_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
-xinv_fast_p faster faster_off vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xnand_fast_n1 faster amb_en fast_mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u ; faster = not (amb_en and not release)
+xnand_fast_n2 fast_mid release_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
+xnand_fast_p1 faster amb_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xnand_fast_p2 faster release_off vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xinv_fast_n faster_off faster vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
+xinv_fast_p faster_off faster vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * wiring
 cw_sense_p sense_p vss 3f

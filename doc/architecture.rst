@@ -284,6 +284,11 @@ For time records it fits the chain's response to the transistors' light steps an
 At tt it finds its own noise-free decoding peak, and the transistor link run 1 nA below and above it must fail and pass, so the model and the transistors agree within 1 nA on the figure its sensitivity rests on.
 It also reads the trim step from two light ramps at codes 10000 and 10001.
 
+For the canceller the model runs one more deck at each temperature, with ``amb_en`` on a DC source and the freeze input held low.
+It reads R_s, the cancel current in darkness and under 1 uA, the servo's loop gain by a Tian probe at 1x and with ``release``, the transfer from ``tia_out`` to ``vint``, the canceller's noise under 1 uA, and, from one 24 us transient, the step in cancel current at each freeze and the slew at 1x and with ``release``.
+The model's servo integrates the light that reaches the TIA, clipped to those slews, holds while its comparator output is high, and is released by a Python copy of the release timer.
+From it the model gives the bit error rate against peak light under 1 uA of steady light with its shot noise, and the false wakes and comparator toggles over a 1 s record at 70 C with 1 uA and 20 % 100 Hz flicker.
+
 The correlator has a self-checking testbench around its own reference model (``benches/rtl/``), and ``flow/run.py`` takes it through the kit's stock OpenROAD flow at 4 MHz and times the routed result at the slow and fast corners with a 5 % derate.
 
 Seven faults are planted, each a patch in ``tests/faults/``:

@@ -363,3 +363,19 @@ Two mechanisms stood behind it.
 The floating sources carried about 3 nA of cancel current into ``vint`` at each freeze, and the OTA kept running during a light bit, so its slow mirror node followed the bit and fed part of it into ``vint`` after the freeze, as a 30 % share with a 7.4 us time constant in the fit.
 A transistor run with a 30 nA code under 1 uA pulled the cancel current down 12 nA in 15 us, after which the comparator output stayed high (scratch run, not kept).
 The freeze now shorts the OTA's two sense nodes, so the OTA sees no difference during a light bit and its output devices are never cut.
+
+Start-up stopped at ss with bcs passives
+----------------------------------------
+
+The first full sign-off run with the canceller lost the start-up row at ss with bcs passives: the transient stopped at 18.4 us with a timestep too small on vdd.
+With ``amb_en`` low the preset loop runs the OTA at 1x, and while ``vref_pa`` rose at power-up ``vint`` sat on the ground rail and climbed at 1.4 mV/us (scratch copy of the powerup bench with the canceller's nodes written out).
+The preset now uses the release fingers too (``faster`` is ``release`` or not ``amb_en``), and the start-up row reads 16.6, 21.3, 30.6 and 13.3 us (ss with bcs passives, tt, slow, fast), as before the canceller.
+
+The canceller's rail reached in through its switch's gate
+---------------------------------------------------------
+
+The same run missed the 10 MHz supply row under mismatch at ff, 0 C, 1.08 V (-25.0 dB against our own -26 dB, where it had read -26.2 dB before the canceller).
+Split by block, the canceller's own rail gave -41 dB at 10 MHz with almost no spread, in phase with the TIA's path.
+With ``amb_en`` low the PMOS of R_s's switch has its gate at the rail, and its 0.6 fF of overlap put the ripple through R_s into ``in``, inside the 1 fF budget but not without cost.
+An RC (1 MOhm, 0.5 pF, 320 kHz) on that static gate takes the canceller's path to -51 dB, and the row to -26.5 dB.
+On the way, the 0.5 uA sink's cascode in the bias was found to carry the canceller's rail into ``iref`` (-38 dB there), and it is a quarter of the other sinks' width (-47 dB).
