@@ -127,6 +127,7 @@ R_s is 0.2 MOhm at tt and about 0.29 MOhm at slow, where rhigh is about 1.4 time
 With 1 uA of light V_c sits 0.2 V above Vref, about 0.84 V at slow, which leaves the 1.5 uA PMOS source 0.24 V at 1.08 V.
 R_s lies over the substrate and never in a well on vdd, so ``in`` sees only its few fF to vss and, with the switch open, the switch's 0.3 fF of overlap.
 The switch is a transmission gate with its PMOS in a well on V_c, because an NMOS alone cannot pass 0.84 V at 1.08 V.
+With ``amb_en`` low that PMOS has its gate at the rail, so the gate is driven through an RC of 320 kHz, which keeps its 0.6 fF of overlap from carrying the ripple through R_s into ``in``.
 
 V_c is held by a PMOS source follower in its own well on V_c, fed by a 1.5 uA PMOS source from vdd.
 That follower's gate sits 0.29 to 0.43 V below V_c, about 0.12 V at every corner in darkness, where no transistor current source keeps its headroom.
@@ -153,6 +154,7 @@ Cutting the output devices' sources let their floating sources carry about 3 nA 
 An lv NMOS at zero Vgs passes about 17 nA per square when fast and hot, and a long switch on ``vint`` injects tens of fC, so the nine sink fingers have a minimum switch in their drain and a long one in their source, and the PMOS switch is minimum size.
 
 ``amb_en`` low opens the switch in series with R_s, so no current reaches ``in``, and steers the tail into pair B, which compares V_c with ``vref_pa`` and holds V_c at the dark point.
+The preset loop uses the release fingers too, so at power-up it follows the rising ``vref_pa`` without ``vint`` sitting on the ground rail.
 The same holds at power-up, since ``amb_en`` is low then.
 When ``amb_en`` rises, V_c starts within pair B's offset of Vref and the servo starts from darkness.
 
@@ -166,7 +168,7 @@ Budgets of the canceller, by hand:
 * 100 Hz flicker: the loop gain at 100 Hz is about 100, 40 dB against 30 dB.
 * Noise with 1 uA of light: the light's shot noise 0.80 nA, R_s 0.41 nA, and the TIA's voltage noise on a low-frequency noise gain of 1 + R_F / R_s = 5.5, about 1.2 nA rms with the 0.53 nA of the chain, against 3 nA.
 * Offset: with ``amb_en`` high the servo nulls the post-amplifier's outputs to within the OTA's offset, which replaces the TIA's, the reference filters' and the post-amplifier's offsets.
-* Supply current: 0.5 uA into the local PMOS diode, 1.5 uA in the source, 0.1 uA in the OTA and about 0.1 uA in the NMOS follower, 2.2 uA in darkness against 3 uA. It flows with ``amb_en`` low too, for the preset loop.
+* Supply current: 0.5 uA into the local PMOS diode, 1.5 uA in the source, 0.1 uA in the OTA and about 0.1 uA in the NMOS follower, 2.2 uA in darkness against 3 uA. It flows with ``amb_en`` low too, for the preset loop, and the bias's 0.5 uA sink for the canceller has a cascode of a quarter of the other sinks' width, because its drain follows the canceller's rail and its gate is ``iref``.
 
 The release timer is logic beside the correlator under one top, ``wakectl``.
 It counts clocks while the synchronised comparator output is high and asserts ``release`` after 80 (20 us at 4 MHz), longer than the 14 us of ones that the longest valid code holds, and drops it at the first low sample.
