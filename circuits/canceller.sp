@@ -132,4 +132,10 @@ cw_vc vc vss 5f
 cw_far far vss 2f
 cw_tail tail vss 2f
 cw_fast_n fast_n vss 1f
+* The switched sources float when their switch is open. With no capacitance
+* there, the power-up transient stopped at slow with a timestep too small.
+cw_source_p9 source_p9 vss 2f
+cw_source_n9 source_n9 vss 2f
+cw_source_a source_a vss 2f
+cw_source_b source_b vss 2f
 .ends canceller

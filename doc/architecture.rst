@@ -146,7 +146,7 @@ In weak inversion an output mirror's threshold mismatch refers to the input one 
 The OTA runs at one current whenever ``amb_en`` is high, and its output devices are never cut:
 
 * ``hold`` (``amb_en`` high, ``out`` high, ``release`` low) shorts the two sense nodes with a transmission gate, so the OTA sees no difference and its output stays at the dark null, and the servo learns only from dark bits and does not remove the code's own mean;
-* ``faster`` (``amb_en`` and ``release`` high) connects nine more output fingers on each side, ten times the output transconductance and slew (about 18 mV/us on ``vint``), and the crossover moves to 60 to 100 kHz.
+* ``faster`` (``release`` high, or ``amb_en`` low for the preset loop) connects nine more output fingers on each side, ten times the output transconductance and slew (about 18 mV/us on ``vint``), and the crossover moves near 60 kHz with about 35 degrees of margin (scratch copies of the servo bench at tt, no row holds it). ``release`` lasts only until ``out`` falls, and the recovery row shows the loop settling.
 
 Two earlier freezes failed.
 Steering the tail away changed the OTA's current, and the sourcing and sinking paths settle at different rates (the sink path has one more mirror node), so every change left charge on ``vint``, 9 mV when ``release`` dropped.

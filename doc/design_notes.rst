@@ -369,7 +369,11 @@ Start-up stopped at ss with bcs passives
 
 The first full sign-off run with the canceller lost the start-up row at ss with bcs passives: the transient stopped at 18.4 us with a timestep too small on vdd.
 With ``amb_en`` low the preset loop runs the OTA at 1x, and while ``vref_pa`` rose at power-up ``vint`` sat on the ground rail and climbed at 1.4 mV/us (scratch copy of the powerup bench with the canceller's nodes written out).
-The preset now uses the release fingers too (``faster`` is ``release`` or not ``amb_en``), and the start-up row reads 16.6, 21.3, 30.6 and 13.3 us (ss with bcs passives, tt, slow, fast), as before the canceller.
+The preset now uses the release fingers too (``faster`` is ``release`` or not ``amb_en``).
+A second full run then stopped the same way at slow, as ``out`` fell at 23.8 us, and ``.options rshunt=1e12`` in a scratch copy cured it, which pointed at floating nodes.
+The switched sources of the release fingers and the common source of whichever pair is not steered float when their switches are open, and 2 fF of estimated wire load on each of them cures it.
+Parking the idle pair's source at the rail also cured it, but then the operating point with ``release`` high under 1 uA no longer converged, so the wire loads stand alone.
+The start-up row reads 16.6, 21.3, 30.6 and 13.3 us (ss with bcs passives, tt, slow, fast), as before the canceller.
 
 The canceller's rail reached in through its switch's gate
 ---------------------------------------------------------
