@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: all gmid rtl gds plot datasheet signoff crossings test pytest pending clean
 
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_low ss_cold_low_bcs ff_hot_high_wcs ss_cold_high tt_hot_low
-CROSSING_BENCHES := headroom ac loop psr thresh powerup link
+CROSSING_BENCHES := headroom ac loop psr thresh powerup link servo
 
 all: gmid rtl gds signoff
 

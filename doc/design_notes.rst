@@ -383,3 +383,9 @@ Split by block, the canceller's own rail gave -41 dB at 10 MHz with almost no sp
 With ``amb_en`` low the PMOS of R_s's switch has its gate at the rail, and its 0.6 fF of overlap put the ripple through R_s into ``in``, inside the 1 fF budget but not without cost.
 An RC (1 MOhm, 0.5 pF, 320 kHz) on that static gate takes the canceller's path to -51 dB, and the row to -26.5 dB.
 On the way, the 0.5 uA sink's cascode in the bias was found to carry the canceller's rail into ``iref`` (-38 dB there), and it is a quarter of the other sinks' width (-47 dB).
+
+The canceller's sink cascode costs the sink headroom at fast
+-----------------------------------------------------------
+
+The bias's 0.5 uA sink for the canceller has a cascode of a quarter of the usual width, to keep the canceller's rail off ``iref``.
+That cascode needs more Vgs, so the sink under it keeps 12.5 mV of margin at fast in darkness (headroom row, signoff run), where the chain's least margin was 35.7 mV before.

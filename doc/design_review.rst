@@ -401,7 +401,15 @@ model        tt        7.2 min      9.0 min     block runs and light steps at 27
 psr          slow      0.7 min      5.0 min     nominal, 1 and 5 pF, the supply and temperature ends, 30 samples twice
 thresh       tt        0.8 min      5.9 min     nominal and 30 samples
 link         tt        1.5 min      1.5 min     53 us with the correlator
+link         tt        1.5 min      1.4 min     the same with amb_en high and 1 uA, one of six such runs
+recovery     tt        1.7 min      1.7 min     235 us with wakectl, the photodiode's junction and a 1 uA step
+servo        tt        0.1 min      0.1 min     four AC sweeps and an operating point, in darkness and under 1 uA
+servo        tt        0.3 min      1.6 min     the same with 30 samples
+headroom     tt        0.8 min      0.8 min     three transients, dark, lit and cancelling 1 uA, one of five supply and temperature pairs
+psr          tt        0.4 min      0.4 min     every photodiode, supply, temperature and canceller variant, no samples
+model        tt        7.9 min      9.8 min     the above, and the servo's deck at 27 and 70 C with its long records
 ============ ========= ============ =========== =================================================================
 
 The trim bench runs at tt, slow and fast with samples and at the fourth corner without, about 25 CPU-minutes in all. The model bench grew from 5.3 to 9.0 CPU-minutes with its light steps, fits and transistor links, and it is now the longest single run.
 ``make signoff``, both configurations with every fault, took 12.5 minutes on 8 cores (85 CPU-minutes), and ``.ci/run`` on a fresh clone with an empty HOME 13.0 minutes (82 CPU-minutes), inside the 30-minute aim.
+With the canceller, ``signoff run signoff/wakerx.toml`` with every fault took 19.7 minutes on 8 cores and 109 CPU-minutes (2026-12-25), of which the six new link runs, the recovery run and the canceller's fault (three link runs) are the largest part.

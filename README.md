@@ -2,7 +2,7 @@
 
 anser-wake is an optical wake-up receiver for wearable and patch-monitor chips in IHP SG13G2.
 It watches an off-chip photodiode and raises a wake flag when a 16-bit on-off-keyed code arrives at 1 Mb/s with 50 nA of peak photocurrent.
-It runs from the 1.2 V always-on rail, which also feeds the always-on logic, and draws 47 uA at typical.
+It runs from the 1.2 V always-on rail, which also feeds the always-on logic, and draws 49.2 uA at typical.
 
 The analog chain is hand-written SPICE in sg13_lv MOS, sized from gm/ID tables that `gmid/sweep.py` builds from ngspice sweeps.
 A folded-cascode TIA with an rhigh feedback resistor holds the photodiode at a ground-referenced Vref, a cascoded post-amplifier compares its output with the same Vref, two source followers shift the difference down, and a comparator with a resistor-set threshold and hysteresis drives the SystemVerilog logic, a correlator and the canceller's release timer.
@@ -29,67 +29,93 @@ The TIA and post-amplifier form the cell `core`, which `layout/core.py` draws fr
 ## Results
 
 Every figure below comes from `signoff run signoff/wakerx.toml` as `make test` runs it, on 2026-12-25.
-The core (TIA and post-amplifier) is simulated from its extracted layout (Magic, capacitance only) and the bias, followers and comparator from their schematics, so the figures are labelled "extracted core".
+The core (TIA and post-amplifier) is simulated from its extracted layout (Magic, capacitance only) and the bias, followers, comparator and canceller from their schematics, so the figures are labelled "extracted core".
 Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs passives) and fast (ff, 1.32 V, 70 C, bcs passives).
 Noise is a .noise estimate.
-Every row of the specification runs at the default trim code 10000.
+Every row of the specification runs at the default trim code 10000 and with the canceller held (`amb_en` low).
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Differential transimpedance, 10 kHz (dBOhm) | at least 114 | 126.4 | 129.1 | 122.6 |
-| -3 dB bandwidth with the photodiode (MHz) | at least 2 | 2.99 | 2.31 | 3.84 |
-| TIA loop phase margin (deg) | at least 45 | 57.2 | 63.8 | 51.0 |
+| Differential transimpedance, 10 kHz (dBOhm) | at least 114 | 126.3 | 129.1 | 122.4 |
+| -3 dB bandwidth with the photodiode (MHz) | at least 2 | 2.97 | 2.29 | 3.81 |
+| TIA loop phase margin (deg) | at least 45 | 57.2 | 63.7 | 51.0 |
 | Input-referred noise, 1 kHz to 2 MHz (nA rms) | at most 3 | 0.53 | 0.48 | 0.64 |
-| Rising threshold (nA) | 12 to 40 | 24.5 | 21.9 | 27.1 |
-| Rising threshold, mean -/+ 3 sigma of 30 samples (nA) | 12 to 40 | 18.2 / 31.4 | 16.7 / 27.4 | 18.5 / 36.7 |
-| Falling threshold (nA) | at least 4 | 16.7 | 15.3 | 17.8 |
-| Falling threshold, mean - 3 sigma of 30 samples (nA) | at least 4 | 10.7 | 10.4 | 9.5 |
-| Supply to differential output, 1 MHz (dB) | at most -20 | -39.2 | -37.8 | -39.9 |
-| Supply to differential output, 10 MHz (dB) | at most -20 | -30.1 | -30.0 | -30.2 |
+| Rising threshold (nA) | 12 to 40 | 24.8 | 22.1 | 27.7 |
+| Rising threshold, mean -/+ 3 sigma of 30 samples (nA) | 12 to 40 | 19.2 / 30.0 | 17.8 / 26.1 | 19.5 / 35.3 |
+| Falling threshold (nA) | at least 4 | 17.0 | 15.5 | 18.2 |
+| Falling threshold, mean - 3 sigma of 30 samples (nA) | at least 4 | 11.3 | 11.1 | 9.9 |
+| Supply to differential output, 1 MHz (dB) | at most -20 | -42.5 | -39.6 | -45.9 |
+| Supply to differential output, 10 MHz (dB) | at most -20 | -31.0 | -30.9 | -31.5 |
 | Link: bits in error of 24 | 0 | 0 | 0 | 0 |
 | Link: wake after the code's last bit (us) | -1 to 2 | 0.004 | 0.254 | 0.004 |
 | Link: comparator edges in 24 us of darkness | 0 | 0 | 0 | 0 |
-| Supply current in darkness (uA) | at most 100 | 47.0 | | |
-| Power-up, ready after the 10 us ramp (us) | at most 50 | 21.1 | 30.4 | 13.2 |
-| Least Vds headroom margin (mV, own row) | at least 0 | 23.3 | 1.6 | 35.7 |
-| Supply, 1 MHz, 1 pF and 5 pF photodiode, worst (dB, own row) | at most -20 | -29.2 | -26.4 | -29.9 |
-| Supply, 10 MHz, 1 pF and 5 pF photodiode, worst (dB, own row) | at most -20 | -29.7 | -29.5 | -29.7 |
-| Supply, 1 MHz, mean + 3 sigma of 30 samples (dB, own row) | at most -26 | -32.1 | -27.8 | -36.6 |
-| Supply, 10 MHz, mean + 3 sigma of 30 samples (dB, own row) | at most -26 | -26.9 | -26.6 | -27.5 |
+| Supply current in darkness (uA) | at most 100 | 49.2 | | |
+| Power-up, ready after the 10 us ramp (us) | at most 50 | 21.3 | 30.6 | 13.3 |
+| Least Vds headroom margin (mV, own row) | at least 0 | 23.3 | 1.6 | 12.5 |
+| Supply, 1 MHz, 1 pF and 5 pF photodiode, worst (dB, own row) | at most -20 | -30.5 | -27.1 | -31.7 |
+| Supply, 10 MHz, 1 pF and 5 pF photodiode, worst (dB, own row) | at most -20 | -30.6 | -30.4 | -30.9 |
+| Supply, 1 MHz, mean + 3 sigma of 30 samples (dB, own row) | at most -26 | -32.5 | -27.0 | -40.5 |
+| Supply, 10 MHz, mean + 3 sigma of 30 samples (dB, own row) | at most -26 | -27.1 | -26.9 | -27.9 |
 
 The trimmed threshold has its own rows.
 Each of 30 mismatch samples is trimmed at 27 C and 1.2 V with the corner's process by a successive-approximation search towards 25 nA, and its thresholds are then read at the corner's own temperature and supply (trim bench).
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Trimmed rising threshold, no mismatch (nA) | 22.5 to 27.5 | 25.2 | 23.5 | 25.4 |
-| Trimmed rising threshold, mean -/+ 3 sigma of 30 samples (nA) | 22.5 to 27.5 | 24.4 / 25.5 | 22.7 / 24.5 | 24.4 / 26.5 |
-| Trimmed falling threshold, mean - 3 sigma of 30 samples (nA) | at least 4 | 16.2 | 16.7 | 14.5 |
+| Trimmed rising threshold, no mismatch (nA) | 22.5 to 27.5 | 24.8 | 23.8 | 25.1 |
+| Trimmed rising threshold, mean -/+ 3 sigma of 30 samples (nA) | 22.5 to 27.5 | 24.3 / 25.6 | 22.9 / 24.2 | 24.6 / 26.6 |
+| Trimmed falling threshold, mean - 3 sigma of 30 samples (nA) | at least 4 | 16.1 | 16.3 | 14.6 |
 | Samples whose search ends at code 0 or 31 | 0 | 0 | 0 | 0 |
-| Trimmed rising threshold, mean -/+ 3 sigma (nA, stretch) | 23.5 to 26.5 | met | missed, 22.7 | met |
+| Trimmed rising threshold, mean -/+ 3 sigma (nA, stretch) | 23.5 to 26.5 | met | missed, 22.9 | met |
+
+The canceller has its own rows, with `amb_en` high and the servo settled at the operating point.
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Link with the canceller on, no steady light: bits in error of 24 | 0 | 0 | 0 | 0 |
+| Link under 1 uA of steady light: bits in error of 24 | 0 | 0 | 0 | 0 |
+| Link, 0 and 1 uA: wake after the code's last bit, worst (us) | -1 to 2 | 0.254 | 0.254 | 0.255 |
+| Link, 0 and 1 uA: comparator edges in the darkness after the code | 0 | 0 | 0 | 0 |
+| Supply, 1 MHz, 1 uA, 1, 2 and 5 pF photodiode, worst (dB) | at most -20 | -27.4 | -22.3 | -29.0 |
+| Supply, 10 MHz, 1 uA, 1, 2 and 5 pF photodiode, worst (dB) | at most -20 | -29.4 | -28.6 | -30.4 |
+| Input-referred noise with 1 uA and its shot noise (nA rms) | at most 3 | 1.15 | 1.06 | 1.34 |
+| Servo phase margin, 0 and 1 uA, worst (deg) | at least 45 | 70.9 | 68.6 | 75.6 |
+| Servo crossover, 0 and 1 uA, range over both (kHz) | 5 to 20 | 11.6 to 12.1 | 11.7 to 12.8 | 7.7 to 10.7 |
+| Rejection of 100 Hz flicker under 1 uA (dB) | at least 30 | 41.3 | 42.5 | 37.3 |
+| Servo null at the post-amplifier, mean -/+ 3 sigma of 30 samples (mV) | -20 to 20 | -5.7 / 13.6 | -6.1 / 13.5 | -12.0 / 9.8 |
+| Canceller's own least headroom cancelling 1 uA, at 0 and 70 C, 1.08 and 1.32 V (mV) | at least 0 | 46.1 | 47.1 | 28.4 |
+| Recovery after 1 uA of light steps on: output low for good (us) | at most 200 | 44.2 | | |
+| Supply current in darkness with the canceller on (uA) | at most 50 | 49.2 | | |
 
 The Python model and the logic give these figures in the same run.
 
 | Figure | Source | Limit | Value |
 |---|---|---|---|
-| Input-referred noise, model against the transistors' .noise at tt | model | at most 15 % | 12.6 % (0.464 against 0.531 nA) |
-| Model's noise-free decoding peak at tt | model | | 24.0 nA |
-| Bits in error of 24 on the noise-free transistor link at 23 nA | extracted core | at least 1 | 12 |
-| Bits in error of 24 on the noise-free transistor link at 25 nA | extracted core | 0 | 0 |
-| Peak photocurrent for a bit error rate of 1e-3 at tt (stretch) | model | at most 30 nA | 24.7 nA |
-| Rising threshold per trim code step at tt | extracted core, model bench | | 0.71 nA |
-| False wakes in 1 s of steady light from 0 to 24.7 nA, 70 C, with ripple | model | | none |
-| Correlator cycles that differ from the reference model | RTL, Icarus | 0 | 0 of 41747 |
+| Input-referred noise, model against the transistors' .noise at tt | model | at most 15 % | 12.6 % (0.466 against 0.533 nA) |
+| Model's noise-free decoding peak at tt | model | | 24.8 nA |
+| Bits in error of 24 on the noise-free transistor link at 23.8 nA | extracted core | at least 1 | 10 |
+| Bits in error of 24 on the noise-free transistor link at 25.8 nA | extracted core | 0 | 0 |
+| Peak photocurrent for a bit error rate of 1e-3 at tt (stretch) | model | at most 30 nA | 24.5 nA |
+| The same under 1 uA of steady light with its shot noise, canceller on | model | at most 50 nA | 35.8 nA |
+| False wakes in 1 s at 70 C with 1 uA of steady light and 20 % 100 Hz flicker, canceller on | model | 0 | 0 |
+| Rising threshold per trim code step at tt | extracted core, model bench | | 0.72 nA |
+| False wakes in 1 s of steady light from 0 to 24.5 nA, 70 C, with ripple | model | | none |
+| `wakectl` cycles that differ from the reference model | RTL, Icarus | 0 | 0 of 71865 |
 | Cycles with an unknown output after reset | RTL, Icarus | 0 | 0 |
 | Routing and antenna violations of `wakectl` | routed layout | 0 | 0 |
-| Worst setup slack, slow and fast with 5 % derate (ns) | routed layout | at least 0 | 23.5 |
-| Worst hold slack, slow and fast with 5 % derate (ns) | routed layout | at least 0 | 0.10 |
+| Worst setup slack, slow and fast with 5 % derate (ns) | routed layout | at least 0 | 23.4 |
+| Worst hold slack, slow and fast with 5 % derate (ns) | routed layout | at least 0 | 0.07 |
 
 The link figures come from the whole transistor circuit and `wakectl` in ngspice's d_cosim, under 50 mV peak-to-peak 10 MHz supply ripple.
 The sign-off also runs every row at a fourth corner, ss transistors with bcs passives at 0 C and 1.08 V, where every row of the specification is met, and the own headroom and supply rows at 0 and 70 C with 1.08 and 1.32 V.
-Two own rows are missed, both tighter than the specification: the post-amplifier's cascode is 5.8 mV short of its headroom guard at ss, 70 C, 1.08 V, and the 10 MHz supply gain at mean plus 3 sigma reaches -25.7 dB against -26 dB at the fourth corner.
-The -30 dB stretch row at 1 MHz is met at every corner, and the one at 10 MHz is missed only at the fourth corner (-28.5 dB).
-The other crossings of process, supply, temperature and passives are run by `make crossings` and recorded in the Crossings document, where every row of the specification is met.
+One own row is missed, tighter than the specification: the post-amplifier's cascode is 5.8 mV short of its headroom guard at ss, 70 C, 1.08 V.
+The 10 MHz supply gain at mean plus 3 sigma reads -26.2 dB at the fourth corner against our own -26 dB, so that row has left the pending list.
+The -30 dB stretch row at 1 MHz is met at every corner, and the one at 10 MHz is missed only at the fourth corner (-29.4 dB).
+The other crossings of process, supply, temperature and passives are run by `make crossings` and recorded in the Crossings document.
+
+The model reads a sensitivity of 35.8 nA under 1 uA of steady light, against 24.5 nA in darkness.
+Part of that is the light's shot noise, and part is what the servo still learns of each light bit before the comparator freezes it.
+After steady light goes off, the canceller over-cancels and the receiver is blind until the servo has slewed back, about 0.17 ms at tt and more than 0.23 ms at slow (scratch runs of the recovery bench, Design notes).
 
 The core's own configuration, `signoff/core.toml`, has zero DRC errors and an LVS match, the kit's KLayout LVS deck finds no mismatch, and its own row gives 127.5, 130.3 and 123.7 dBOhm at the post-amplifier outputs (tt, slow, fast, extracted core).
 Our own measurement of LU.b gives 5.05 um against 20 um, with no wide-metal spacing violation.
