@@ -23,7 +23,7 @@ First review
      - A pair with a plain PMOS mirror passes supply ripple to the TIA output with a gain near 1, giving -1 to -10 dB at the follower outputs against -20 dB.
      - high
      - Cascoded TIA (now the folded cascode of case 11) with PMOS gate lines bypassed to vdd.
-     - psr rows at every corner: met, worst -36.7 dB at 1 MHz and -28.5 dB at 10 MHz (both ss with bcs passives). See R1 and R8.
+     - psr rows at every corner: met, worst -39.6 dB at 1 MHz (slow) and -29.4 dB at 10 MHz (ss with bcs passives). See R1 and R8.
    * - 2
      - The systematic offset of a plain mirror, (vdd - Vsg - Vref) / A0, moves with supply and reaches 14 nA at fast.
      - high
@@ -222,7 +222,7 @@ The revised plan (Architecture, with the cascoded post-amplifier, the current-fe
      - The -26 dB supply target at 10 MHz is not supported once the mirror's residual and mismatch are counted (about -23 dB worked out at fast).
      - medium
      - The mirror was shortened to L = 1.8 um and the folding nodes were shielded in the layout. Tying the PMOS cascodes' wells to their sources was tried in simulation and made the 1 MHz figure under mismatch worse by 2 dB, so it was not taken.
-     - psr_10mhz_mismatch on the extracted core: -26.2 to -26.9 dB at tt, slow and fast, -25.4 dB at ss with bcs passives (pending).
+     - psr_10mhz_mismatch on the extracted core: -26.2 to -26.9 dB at tt, slow and fast, -25.4 dB at ss with bcs passives (pending then). With the canceller the row reads -27.1, -26.9, -27.9 and -26.2 dB (tt, slow, fast, ss with bcs passives) and has left the pending list.
    * - 24
      - The sign-off's CPU time was estimated at 150 to 240 core-minutes, near the 30-minute aim.
      - medium
@@ -278,7 +278,7 @@ Status is from ``signoff run signoff/wakerx.toml`` and ``signoff run signoff/cor
      - Pending rows carried their attempts in prose only.
      - low
      - Each attempt is a record in ``signoff/attempts/`` (what changed, the figure, the command), listed in the row's ``out_of_reach``.
-     - headroom_crossings and psr_10mhz_mismatch, the two rows still pending, each list three records. The other rows pending before now pass.
+     - headroom_crossings and psr_10mhz_mismatch, the two rows then pending, each listed three records. psr_10mhz_mismatch is met since the canceller landed, and its records stay in ``signoff/attempts/``.
 
 Review of the later modes
 -------------------------
