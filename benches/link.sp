@@ -28,8 +28,7 @@ iambient in 0 dc {ambient}
 
 * amb_en is a static logic level and release comes from the logic, each through
 * 1 kOhm. A behavioural amb_en that follows the rail stopped the operating point
-* from converging under light. Release is also held high for the operating point alone, so that it is solved with
-* the servo learning rather than frozen, and the logic drives it from 1 ns on.
+* from converging under light.
 vamb amb_source 0 dc {amb_en*vdd}
 ramb amb_source amb 1k
 brelease release_source 0 v=v(vdd)*v(release_logic)

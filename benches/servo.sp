@@ -21,7 +21,6 @@ cload out 0 10f
 
 * probe: a voltage run, then a current run
 vinj in x dc 0 ac 1
-
 iinj 0 x dc 0 ac 0
 
 .control

@@ -44,7 +44,7 @@ core         vdd vdd_pa vss in vref_tia vref_pa tia_out fb outp outn nb_tia pb_t
              nb_pa pb_pa nc_pa
 follower     vdd vss in out nb                                                                  4 uA each
 comparator   vdd vss inp inn out pb trim4 trim3 trim2 trim1 trim0                               8 uA
-canceller    vdd vss cancel outp outn vref_pa out amb_en release nb pb                          1.7 uA
+canceller    vdd vss cancel outp outn vref_pa out amb_en release nb pb                          2.2 uA
 chain        vdd vdd_pa vdd_sf vdd_cmp vss iref in out tia_out fb trim4 trim3 trim2 trim1 trim0 49 uA
              vdd_amb cancel amb_en release freeze
 wakerx       vdd vss iref in out trim4 trim3 trim2 trim1 trim0 amb_en release                  49 uA

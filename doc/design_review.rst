@@ -314,7 +314,7 @@ The trim and the canceller are built, and standby is not.
      - Recovery from a 1 uA light step is slew-limited to about 250 us.
      - medium
      - Release raises the transconductor's output transconductance and slew tenfold, by nine more output fingers a side rather than the tail (see the canceller review, A8).
-     - amb_recovery at tt: met, 40.6 us (scratch run of the recovery bench).
+     - amb_recovery at tt: met, 44.2 us.
    * - M5
      - A 1.5 nA trim step leaves no room in 25 +/- 2.5 nA once the search's step error and the drift to the corners are added.
      - medium
@@ -342,7 +342,7 @@ Figures are from ``signoff sim`` runs of the project's benches on the extracted 
      - The followers' gain falls under light, so the crossover drops to 4.2 kHz at fast with 1 uA, below the 5 kHz floor.
      - high
      - The NMOS follower's load is 4 MOhm (was 2 MOhm), so it takes less of the 1.5 uA, and R_s is 0.2 MOhm. The loop's gain is written with the followers' gain a below 1.
-     - servo_crossover and servo_margin in darkness and with 1 uA at tt, slow and fast: 7.7 to 12.4 kHz and 66 to 76 degrees (servo bench).
+     - servo_crossover and servo_margin in darkness and with 1 uA at tt, slow and fast: 7.7 to 12.8 kHz and 68.6 to 77.8 degrees (servo bench).
    * - A2
      - When 1 uA of light goes off, the servo over-cancels, ``tia_out`` sits low, ``out`` stays low and ``release`` never comes, so the receiver is blind for 0.22 to 0.37 ms.
      - medium
@@ -357,7 +357,7 @@ Figures are from ``signoff sim`` runs of the project's benches on the extracted 
      - With ``amb_en`` high the operating point also has a frozen solution, on which psr and noise would pass with no gain in the TIA.
      - medium
      - The canceller's freeze input is a port of ``chain``. The AC benches hold it low, and the transients hold the canceller's ``learn`` node with ``.ic`` for the operating point only.
-     - servo_null_mismatch and the servo bench's null (1.4 mV at tt in darkness) show the servo learning in the AC benches. The links with ``amb_en`` high decode from their first bit.
+     - servo_null_mismatch, -5.7 to 13.6 mV at the post-amplifier's outputs at tt over 30 samples, shows the servo learning in the AC benches. The links with ``amb_en`` high decode from their first bit.
    * - A5
      - At slow with 1 uA the 1.5 uA source keeps too little room, and no bench reads headroom with the canceller on.
      - medium

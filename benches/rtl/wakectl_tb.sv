@@ -371,6 +371,13 @@ module wakectl_tb;
         end
     endtask
 
+    // Reset in the middle of a stream
+    task automatic reset_after(input int cycles);
+        repeat (cycles) @(posedge clk);
+        #(pick_phase()) rst_n = 1'b0;
+        #(1.0 + pick(0, 400)) rst_n = 1'b1;
+    endtask
+
     // Random runs of light around the release length, with random resets
     task automatic random_run_trial();
         int segments;
@@ -392,11 +399,8 @@ module wakectl_tb;
                 play_near_edges();
             else
                 play(pick_phase());
-            if (pick(0, 1) == 0) begin
-                repeat (pick(1, length - 1)) @(posedge clk);
-                #(pick_phase()) rst_n = 1'b0;
-                #(1.0 + pick(0, 400)) rst_n = 1'b1;
-            end
+            if (pick(0, 1) == 0)
+                reset_after(pick(1, length - 1));
         join
     endtask
 
@@ -438,11 +442,8 @@ module wakectl_tb;
                 play_near_edges();
             else
                 play(phase);
-            if (pick(0, 2) == 0) begin
-                repeat (pick(1, length - 1)) @(posedge clk);
-                #(pick_phase()) rst_n = 1'b0;
-                #(1.0 + pick(0, 400)) rst_n = 1'b1;
-            end
+            if (pick(0, 2) == 0)
+                reset_after(pick(1, length - 1));
         join
     endtask
 
